@@ -1,8 +1,7 @@
 * Board around Komkick: PT, storage capacitor with its leakage, enable load
 
 .subckt board pri sec store en vss
-vpri pri prit 0
-xpt prit sec vss pt_rosen
+xpt pri sec vss pt_rosen
 cstore store vss 10n
 rstore store vss 20meg
 cen en vss 1p

@@ -1,0 +1,21 @@
+* charge_m100: -100 mV step into Komkick, 8 ms
+
+.include benches/parts/pt_rosen.spice
+.include benches/parts/board.spice
+.include design/komkick.spice
+
+* generator, 10 ohm with a 1 us edge
+.param vstep=-0.1
+vteg teg 0 pwl(0 0 10u 0 11u {vstep})
+rteg teg vin 10
+
+xkk vin pri sec store en 0 komkick
+xbrd pri sec store en 0 board
+
+.save v(store) v(sec)
+.tran 0.1u 8m 0 0.227u
+
+.meas tran t_store_0v5 when v(store)=0.5 rise=1
+.meas tran t_store_0v5_ms param='t_store_0v5*1e3'
+.meas tran store_peak_v max v(store)
+.end

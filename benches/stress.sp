@@ -1,0 +1,17 @@
+* stress: +/-200 mV step into Komkick, 8 ms, for the device ratings
+
+.include benches/parts/pt_rosen.spice
+.include benches/parts/board.spice
+.include design/komkick.spice
+
+* generator, 10 ohm with a 1 us edge
+* tools/stress.py replaces vstep with its --step value.
+.param vstep=0.2
+vteg teg 0 pwl(0 0 10u 0 11u {vstep})
+rteg teg vin 10
+
+xkk vin pri sec store en 0 komkick
+xbrd pri sec store en 0 board
+
+.tran 0.1u 8m 0 0.227u
+.end
