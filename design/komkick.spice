@@ -5,8 +5,8 @@ xsw  vin pri g vss kk_switch
 xgb  sec g vss kk_gatebias
 xdbl sec store vss kk_doubler
 xcl  store vss kk_clamp
-xref store vss nbias kk_iref
-xmon store en vss nbias kk_monitor
+xref store vss pbias nbias ready kk_iref
+xmon store en vss pbias nbias ready kk_monitor
 
 * estimated wire loads
 * MIM bottom plates are on SEC, about 0.1 of the plate capacitance.

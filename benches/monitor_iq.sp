@@ -1,0 +1,17 @@
+* monitor_iq: monitor and reference supply current at 1.0 V
+
+* STORE to 1.0 V in 1 ms through 100 ohm, no other load
+vsrc src 0 pwl(0 0 1m 1.0)
+rsrc src store 100
+
+xref store 0 pbias nbias ready kk_iref
+xmon store en 0 pbias nbias ready kk_monitor
+cen en 0 1p
+
+.save v(store) v(en) i(vsrc)
+.tran 10u 10m 0 20u
+
+.meas tran istore avg i(vsrc) from=9m to=10m
+.meas tran iq_na param='-istore*1e9'
+.meas tran en_v find v(en) at=10m
+.end

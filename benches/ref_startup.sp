@@ -1,0 +1,24 @@
+* ref_startup: reference start-up on a 5 ms STORE ramp
+
+* STORE 0 to 1.0 V in 5 ms through 1 kohm
+vsrc src 0 pwl(0 0 5m 1.0)
+rsrc src store 1k
+
+xref store 0 pbias nbias ready kk_iref
+
+* one branch copied by a mirror device like the reference's own, drain held near nbias
+xcopy copy pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vcopy copy 0 0.35
+
+.save v(store) i(vcopy) v(ready)
+.tran 10u 10m 0 20u
+
+.control
+run
+meas tran iref_a find i(vcopy) at=10m
+let iref_na = iref_a*1e9
+print iref_na
+let half = iref_a/2
+meas tran v_start_v find v(store) when i(vcopy)=$&half rise=1
+.endc
+.end
