@@ -15,7 +15,5 @@ xbrd pri sec store en 0 board
 .save v(store) v(sec)
 .tran 0.1u 8m 0 0.227u
 
-.meas tran t_store_0v5 when v(store)=0.5 rise=1
-.meas tran t_store_0v5_ms param='t_store_0v5*1e3'
-.meas tran store_peak_v max v(store)
+.include benches/parts/charge_meas.spice
 .end

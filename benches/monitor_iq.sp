@@ -11,7 +11,5 @@ cen en 0 1p
 .save v(store) v(en) i(vsrc)
 .tran 10u 10m 0 20u
 
-.meas tran istore avg i(vsrc) from=9m to=10m
-.meas tran iq_na param='-istore*1e9'
-.meas tran en_v find v(en) at=10m
+.include benches/parts/iq_meas.spice
 .end

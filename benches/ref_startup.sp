@@ -13,12 +13,5 @@ vcopy copy 0 0.35
 .save v(store) i(vcopy) v(ready)
 .tran 10u 10m 0 20u
 
-.control
-run
-meas tran iref_a find i(vcopy) at=10m
-let iref_na = iref_a*1e9
-print iref_na
-let half = iref_a/2
-meas tran v_start_v find v(store) when i(vcopy)=$&half rise=1
-.endc
+.include benches/parts/ref_meas.spice
 .end

@@ -15,10 +15,5 @@ xbrd pri sec store en 0 board
 .save v(store) v(sec)
 .tran 0.1u 8m 0 0.227u
 
-* A ringing PT pumps STORE for milliseconds on its own, so a start is judged
-* by whether the swing on SEC holds or grows.
-.meas tran sec_early pp v(sec) from=0.5m to=1m
-.meas tran sec_late pp v(sec) from=7.5m to=8m
-.meas tran amp_ratio param='sec_late/sec_early'
-.meas tran store_peak_v max v(store)
+.include benches/parts/start_meas.spice
 .end

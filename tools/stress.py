@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Device ratings under an input step: the peak voltage across every terminal pair.
-
-The stress deck is flattened down to the kit's devices, simulated once with only
-their terminal nodes saved, and every pair of terminals of every device is
-tracked over the whole run. The worst pair of each rated class is printed as a
-figure, along with the peak of STORE.
-"""
+"""Device ratings under an input step: the peak voltage across every terminal pair."""
 
 import argparse
 import os

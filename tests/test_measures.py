@@ -1,0 +1,218 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+# Same ngspice settings as a signoff run, so the measure lines parse the same way.
+SPICEINIT = f"""set num_threads=1
+set ngbehavior=hsa
+set numdgt=10
+setcs sourcepath = ( $sourcepath '{ROOT}' )
+"""
+
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
+
+
+def figures(output, names):
+    """Values printed as `name = value`, with None for a measure that failed."""
+    found = {}
+    for name in names:
+        printed = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", output,
+                             re.MULTILINE | re.IGNORECASE)
+        if len(printed) > 1:
+            raise ValueError(f"{name} printed {len(printed)} times")
+
+        # A failed measure can keep an old value, so its error wins over a number.
+        failed = re.search(rf"measure\s+{re.escape(name)}\s", output, re.IGNORECASE)
+        if failed or not printed or printed[0].lower() == "failed":
+            found[name] = None
+        elif NUMBER.match(printed[0]):
+            found[name] = float(printed[0])
+        else:
+            raise ValueError(f"{name} = {printed[0]} is not a number")
+    return found
+
+
+def simulate(deck, folder, replace=None):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is missing")
+    text = (CASES / deck).read_text()
+    for old, new in (replace or {}).items():
+        assert old in text, f"{old} is not in {deck}"
+        text = text.replace(old, new)
+    (folder / deck).write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    try:
+        run = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True,
+                             text=True, timeout=60)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"ngspice timed out on {deck}")
+    return run.returncode, run.stdout + run.stderr
+
+
+def measure(deck, folder, names, replace=None):
+    code, output = simulate(deck, folder, replace)
+    assert code == 0, output
+    return figures(output, names)
+
+
+# output reader
+
+def test_reader_values_and_failures():
+    output = ("t_enable            =   2.40745e-03\n"
+              "t_enable_ms         =  2.40745e+00\n"
+              "store_peak_v        =  1.413883e+00 at=  7.993163e-03\n"
+              "amp_ratio           =   failed\n")
+    found = figures(output, ["t_enable", "t_enable_ms", "store_peak_v", "amp_ratio",
+                             "sec_early"])
+    assert found == {"t_enable": 2.40745e-3, "t_enable_ms": 2.40745,
+                     "store_peak_v": 1.413883, "amp_ratio": None, "sec_early": None}
+
+
+def test_reader_error_beats_stale_value():
+    output = ("Error: measure  t_enable  when(WHEN) : out of interval\n"
+              "t_enable            =   0.000000e+00\n")
+    assert figures(output, ["t_enable"]) == {"t_enable": None}
+
+
+def test_reader_garbled_value_fails():
+    with pytest.raises(ValueError, match="not a number"):
+        figures("trip_rise_v = 9.07e-01x\n", ["trip_rise_v"])
+
+
+def test_reader_repeated_name_fails():
+    with pytest.raises(ValueError, match="printed 2 times"):
+        figures("iq_na = 23.2\niq_na = 0\n", ["iq_na"])
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(pytest.fail.Exception, match="ngspice is missing"):
+        simulate("meas_charge.sp", tmp_path)
+
+
+# charge
+
+CHARGE = ["t_store_0v5", "t_store_0v5_ms", "store_peak_v"]
+
+
+@pytest.mark.parametrize("first, second", [("1.3", "1.2"), ("1.2", "1.3")])
+def test_charge_time_and_peak(tmp_path, first, second):
+    found = measure("meas_charge.sp", tmp_path, CHARGE,
+                    {"hump_first=1.3 hump_second=1.2":
+                     f"hump_first={first} hump_second={second}"})
+    assert found["t_store_0v5"] == pytest.approx(2e-3, rel=1e-3)
+    assert found["t_store_0v5_ms"] == pytest.approx(2.0, rel=1e-3)
+    assert found["store_peak_v"] == pytest.approx(1.3, rel=1e-3)
+
+
+def test_charge_never_reaching_0v5_fails(tmp_path):
+    found = measure("meas_charge_low.sp", tmp_path, CHARGE)
+    assert found["t_store_0v5"] is None
+    assert found["t_store_0v5_ms"] is None
+    assert found["store_peak_v"] == pytest.approx(0.4, rel=1e-3)
+
+
+# enable and drive
+
+DRIVE = ["store_peak_v", "t_store_0v9", "t_store_0v9_ms", "t_enable", "t_enable_ms",
+         "store_at_enable_v", "pt_power", "pt_power_uw", "gate_mean_v", "off_fraction"]
+
+
+def test_drive_known_start_up(tmp_path):
+    found = measure("meas_drive.sp", tmp_path, DRIVE)
+    assert found["store_peak_v"] == pytest.approx(1.5, rel=1e-3)
+    assert found["t_store_0v9"] == pytest.approx(4e-3, rel=1e-3)
+    assert found["t_store_0v9_ms"] == pytest.approx(4.0, rel=1e-3)
+
+    # EN = t - 6 ms meets half of STORE = 0.6 + 0.05 (t - 5 ms) at 6.684 ms
+    assert found["t_enable"] == pytest.approx(6.68421e-3, rel=1e-3)
+    assert found["t_enable_ms"] == pytest.approx(6.68421, rel=1e-3)
+    assert found["store_at_enable_v"] == pytest.approx(1.368421, rel=1e-3)
+
+    # 0.25 * 0.6 V * 3 mA + 0.75 * 0.2 V * 1 mA
+    assert found["pt_power"] == pytest.approx(600e-6, rel=1e-2)
+    assert found["pt_power_uw"] == pytest.approx(600, rel=1e-2)
+    assert found["gate_mean_v"] == pytest.approx(-0.12, abs=2e-3)
+    assert found["off_fraction"] == pytest.approx(0.4, abs=0.01)
+
+
+def test_enable_needs_0v2(tmp_path):
+    found = measure("meas_enable_floor.sp", tmp_path, DRIVE)
+    assert found["t_enable_ms"] == pytest.approx(4.25, rel=1e-3)
+    assert found["store_at_enable_v"] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_enable_never_asserted_fails(tmp_path):
+    found = measure("meas_enable_never.sp", tmp_path, DRIVE)
+    assert found["t_enable"] is None
+    assert found["t_enable_ms"] is None
+    assert found["store_at_enable_v"] is None
+    assert found["store_peak_v"] == pytest.approx(1.2, rel=1e-3)
+
+
+# monitor trip points
+
+TRIP = ["trip_rise_v", "trip_fall_v", "hysteresis_v", "en_peak_low_v"]
+
+
+@pytest.mark.parametrize("first, second", [("0.05", "0.12"), ("0.12", "0.05")])
+def test_trip_points_and_low_en(tmp_path, first, second):
+    found = measure("meas_trip.sp", tmp_path, TRIP,
+                    {"bump_first=0.05 bump_second=0.12":
+                     f"bump_first={first} bump_second={second}"})
+    assert found["trip_rise_v"] == pytest.approx(0.9, abs=2e-3)
+    assert found["trip_fall_v"] == pytest.approx(0.78, abs=2e-3)
+    assert found["hysteresis_v"] == pytest.approx(0.12, abs=3e-3)
+    assert found["en_peak_low_v"] == pytest.approx(0.12, abs=1e-3)
+
+
+def test_trip_without_en_fails(tmp_path):
+    code, output = simulate("meas_trip_no_en.sp", tmp_path)
+    assert code != 0
+    assert set(figures(output, TRIP).values()) == {None}
+
+
+# start
+
+START = ["sec_early", "sec_late", "amp_ratio", "store_peak_v"]
+
+
+@pytest.mark.parametrize("early, late, ratio", [("0.4", "1.0", 2.5), ("1.0", "0.4", 0.4)])
+def test_start_swing_ratio(tmp_path, early, late, ratio):
+    found = measure("meas_start.sp", tmp_path, START,
+                    {"early_amp=0.4 late_amp=1.0": f"early_amp={early} late_amp={late}"})
+    assert found["sec_early"] == pytest.approx(2 * float(early), rel=1e-3)
+    assert found["sec_late"] == pytest.approx(2 * float(late), rel=1e-3)
+    assert found["amp_ratio"] == pytest.approx(ratio, rel=2e-3)
+    assert found["store_peak_v"] == pytest.approx(0.35, rel=1e-3)
+
+
+def test_start_without_sec_fails(tmp_path):
+    found = measure("meas_start_no_sec.sp", tmp_path, START)
+    assert found["sec_early"] is None
+    assert found["sec_late"] is None
+    assert found["amp_ratio"] is None
+
+
+# monitor supply current and reference start-up
+
+def test_iq_last_millisecond(tmp_path):
+    found = measure("meas_iq.sp", tmp_path, ["istore", "iq_na", "en_v"])
+    assert found["istore"] == pytest.approx(-20e-9, rel=1e-2)
+    assert found["iq_na"] == pytest.approx(20, rel=1e-2)
+    assert found["en_v"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_reference_current_and_start_level(tmp_path):
+    found = measure("meas_ref.sp", tmp_path, ["iref_a", "iref_na", "v_start_v"])
+    assert found["iref_a"] == pytest.approx(4e-9, rel=1e-3)
+    assert found["iref_na"] == pytest.approx(4.0, rel=1e-3)
+
+    # half of 4 nA is reached at 3.6 ms on the rise to 5 nA
+    assert found["v_start_v"] == pytest.approx(0.72, rel=1e-3)
