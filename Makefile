@@ -4,7 +4,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check charge pytest signoff test clean
+.PHONY: all check charge pytest signoff pending test clean
 
 all: check
 
@@ -25,7 +25,12 @@ pytest:
 signoff: check
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 
-test: pytest signoff
+# open items, printed at every run
+pending:
+	@echo "Open items (signoff/pending):"
+	@grep -Ev '^[[:space:]]*(#|$$)' signoff/pending
+
+test: pytest signoff pending
 
 clean:
 	rm -rf build
