@@ -30,7 +30,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -Ev '^[[:space:]]*(#|$$)' signoff/pending
 
-test: pytest signoff pending
+test: pytest pending signoff
 
 clean:
 	rm -rf build
