@@ -12,6 +12,38 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
+# a hand-made ngspice ascii raw file: time, a, b, c and store at five points
+PEAK_NAMES = ["time", "v(a)", "v(b)", "v(c)", "v(store)"]
+PEAK_ROWS = [
+    ["0.0", "0.0", "0.0", "0.0", "0.0"],
+    ["1.0e-3", "0.5", "-0.3", "0.4", "0.6"],
+    ["2.0e-3", "1.0", "-0.9", "0.4", "1.1"],
+    ["3.0e-3", "0.2", "0.1", "1.2", "1.4"],
+    ["4.0e-3", "0.0", "0.0", "0.0", "0.3"],
+]
+
+
+def write_raw(path, rows=PEAK_ROWS, points=None):
+    """Write rows as ngspice's ascii raw format; points may claim more rows than are written."""
+    lines = ["Title: * peak finder case", "Date: hand-made", "Plotname: Transient Analysis",
+             "Flags: real", f"No. Variables: {len(PEAK_NAMES)}",
+             f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    lines += [f"\t{number}\t{name}\t{'time' if number == 0 else 'voltage'}"
+              for number, name in enumerate(PEAK_NAMES)]
+    lines.append("Values:")
+    for number, row in enumerate(rows):
+        lines.append(f" {number}\t{row[0]}")
+        lines += [f"\t{value}" for value in row[1:]]
+        lines.append("")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.fixture
+def peaks_raw(tmp_path):
+    return write_raw(tmp_path / "peaks.raw")
+
+
 def read_case(deck, cells):
     cell_lines, _ = read_lines(CASES / cells, ROOT, has_title=False)
     cell_netlist = parse_netlist(cell_lines)
@@ -140,21 +172,24 @@ def test_unknown_device_in_cells_fails():
 
 # waveform reader
 
-def test_raw_reader():
-    waves = stress.read_raw(CASES / "peaks.raw")
+def test_raw_reader(peaks_raw):
+    waves = stress.read_raw(peaks_raw)
     np.testing.assert_allclose(waves.time, [0, 1e-3, 2e-3, 3e-3, 4e-3])
     np.testing.assert_allclose(waves.node("b"), [0, -0.3, -0.9, 0.1, 0])
     np.testing.assert_array_equal(waves.node("0"), np.zeros(5))
 
 
-def test_truncated_raw_fails():
+def test_truncated_raw_fails(tmp_path):
+    truncated = write_raw(tmp_path / "truncated.raw", PEAK_ROWS[:-1], points=len(PEAK_ROWS))
     with pytest.raises(StressError, match="values"):
-        stress.read_raw(CASES / "truncated.raw")
+        stress.read_raw(truncated)
 
 
-def test_garbled_raw_fails():
+def test_garbled_raw_fails(tmp_path):
+    rows = [list(row) for row in PEAK_ROWS]
+    rows[2][2] = "-0.9x"
     with pytest.raises(StressError, match="not a number"):
-        stress.read_raw(CASES / "garbled.raw")
+        stress.read_raw(write_raw(tmp_path / "garbled.raw", rows))
 
 
 def test_missing_raw_fails(tmp_path):
@@ -162,8 +197,8 @@ def test_missing_raw_fails(tmp_path):
         stress.read_raw(tmp_path / "stress.raw")
 
 
-def test_missing_node_fails():
-    waves = stress.read_raw(CASES / "peaks.raw")
+def test_missing_node_fails(peaks_raw):
+    waves = stress.read_raw(peaks_raw)
     missing = device("x1", "sky130_fd_pr__nfet_01v8", ["a", "b", "z", "0"])
     with pytest.raises(StressError, match="node z"):
         stress.device_peaks(missing, stress.V1V8, waves)
@@ -171,9 +206,9 @@ def test_missing_node_fails():
 
 # peak finder
 
-def test_pair_peaks_known_answer():
+def test_pair_peaks_known_answer(peaks_raw):
     # a rises to +1.0 V while b falls to -0.9 V, so d to g must read 1.9 V.
-    waves = stress.read_raw(CASES / "peaks.raw")
+    waves = stress.read_raw(peaks_raw)
     nfet = device("x1", "sky130_fd_pr__nfet_01v8", ["a", "b", "c", "0"])
     peaks = {(peak.high, peak.low): (peak.value, peak.time)
              for peak in stress.device_peaks(nfet, stress.V1V8, waves)}
@@ -192,8 +227,8 @@ def test_pair_peaks_known_answer():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_in_either_order(order):
-    waves = stress.read_raw(CASES / "peaks.raw")
+def test_worst_in_either_order(order, peaks_raw):
+    waves = stress.read_raw(peaks_raw)
     rated = [
         (device("xbig", "sky130_fd_pr__nfet_01v8", ["a", "b", "0", "0"]), stress.V1V8),
         (device("xsmall", "sky130_fd_pr__pfet_01v8", ["c", "c", "0", "0"]), stress.V1V8),
@@ -210,23 +245,23 @@ def test_worst_in_either_order(order):
     assert (worst["v5v_peak_v"].high, worst["v5v_peak_v"].low) == ("d", "g")
 
 
-def test_missing_class_fails():
-    waves = stress.read_raw(CASES / "peaks.raw")
+def test_missing_class_fails(peaks_raw):
+    waves = stress.read_raw(peaks_raw)
     only_5v = [(device("xq", "sky130_fd_pr__pnp_05v5_W3p40L3p40", ["0", "0", "c"]),
                 stress.V5V_PNP)]
     with pytest.raises(StressError, match="no 1.8 V device"):
         stress.worst_peaks(only_5v, waves)
 
 
-def test_wrong_terminal_count_fails():
-    waves = stress.read_raw(CASES / "peaks.raw")
+def test_wrong_terminal_count_fails(peaks_raw):
+    waves = stress.read_raw(peaks_raw)
     short = device("x1", "sky130_fd_pr__nfet_01v8", ["a", "b", "0"])
     with pytest.raises(StressError, match="3 nodes"):
         stress.device_peaks(short, stress.V1V8, waves)
 
 
-def test_store_peak():
-    waves = stress.read_raw(CASES / "peaks.raw")
+def test_store_peak(peaks_raw):
+    waves = stress.read_raw(peaks_raw)
     assert stress.store_peak(waves) == pytest.approx((1.4, 3e-3))
 
 
@@ -308,8 +343,8 @@ def test_command_runs_ngspice(tmp_path, capsys):
 
 # run checks
 
-def test_short_run_fails():
-    waves = stress.read_raw(CASES / "peaks.raw")
+def test_short_run_fails(peaks_raw):
+    waves = stress.read_raw(peaks_raw)
     stress.check_end(waves, 4e-3)
     with pytest.raises(StressError, match="ended at 0.004 s of 0.008 s"):
         stress.check_end(waves, 8e-3)
