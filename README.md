@@ -53,7 +53,7 @@ What is not built yet, and every figure not met, is listed in `signoff/pending`,
 
 ## Using it
 
-`make charge` runs the +150 mV start-up at tt and prints its figures. `make test` runs the unit tests with pytest and then `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what it needs and calls `make test`. A whole `.ci/run` took 73 s on 8 cores in a fresh clone, 63 s of it in `signoff run`.
+`make charge` runs the +150 mV start-up at tt and prints its figures. `make test` runs the unit tests with pytest, prints the pending list and then runs `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what it needs and calls `make test`. A whole `.ci/run` took 73 s on 8 cores in a fresh clone, 63 s of it in `signoff run`.
 
 The project needs ngspice, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`. signoff judges every row at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
