@@ -11,10 +11,15 @@ rteg teg vin 10
 
 xkk vin pri sec store en 0 komkick
 vpt pri prib 0
-xbrd prib sec store en 0 board
+xbrd vin prib sec store en 0 board
 
-.save v(store) v(en) v(sec) v(pri) v(xkk.g) v(margin) v(off) i(vteg) i(vpt)
+.save v(store) v(en) v(sec) v(pri) v(xkk.g) v(margin) v(edge90) v(off) v(power) i(vteg) i(vpt)
+* G is held only by pseudo-resistors, so at the default reltol the solver's
+* charge error alone moves its mean by up to 0.25 V a millisecond.
+.option reltol=1e-4
 .tran 0.1u 8m 0 0.227u
 
 .include benches/parts/drive_meas.spice
+.include benches/parts/edge_meas.spice
+.include benches/parts/loop_raw.spice
 .end

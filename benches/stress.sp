@@ -11,7 +11,10 @@ vteg teg 0 pwl(0 0 10u 0 11u {vstep})
 rteg teg vin 10
 
 xkk vin pri sec store en 0 komkick
-xbrd pri sec store en 0 board
+xbrd vin pri sec store en 0 board
 
+* G is held only by pseudo-resistors, so at the default reltol the solver's
+* charge error alone moves its mean by up to 0.25 V a millisecond.
+.option reltol=1e-4
 .tran 0.1u 8m 0 0.227u
 .end

@@ -140,6 +140,9 @@ def test_primitive_semiconductor_fails(tmp_path):
     ("sky130_fd_pr__pnp_05v5_W3p40L3p40", "v5v_peak_v", ("c", "b", "e")),
     ("sky130_fd_pr__pnp_05v5_W0p68L0p68", "v5v_peak_v", ("c", "b", "e")),
     ("sky130_fd_pr__npn_05v5_W1p00L1p00", "v5v_peak_v", ("c", "b", "e")),
+    ("sky130_fd_pr__diode_pw2nd_05v5", "v5v_peak_v", ("a", "c")),
+    ("sky130_fd_pr__diode_pd2nw_05v5", "v5v_peak_v", ("a", "c")),
+    ("sky130_fd_pr__diode_pd2nw_05v5_hvt", "v5v_peak_v", ("a", "c")),
 ])
 def test_rated_class(model, figure, terminals):
     rating = stress.classify(model)
@@ -157,7 +160,8 @@ def test_passive_not_rated(model):
 
 @pytest.mark.parametrize("model", [
     "sky130_fd_pr__nfet_20v0", "sky130_fd_pr__nfet_01v8_esd", "sky130_fd_pr__npn_11v0_W1p00L1p00",
-    "sky130_fd_pr__diode_pw2nd_05v5", "sky130_fd_pr__nfet_01v8x", "nokit_nfet_01v8",
+    "sky130_fd_pr__diode_pw2nd_11v0", "sky130_fd_pr__diode_pd2nw_05v5x", "sky130_fd_pr__nfet_01v8x",
+    "nokit_nfet_01v8",
 ])
 def test_unknown_device_fails(model):
     with pytest.raises(StressError):
@@ -224,6 +228,24 @@ def test_pair_peaks_known_answer(peaks_raw):
     for pair, (value, time) in expected.items():
         assert peaks[pair][0] == pytest.approx(value, abs=1e-12)
         assert peaks[pair][1] == pytest.approx(time, abs=1e-12)
+
+
+@pytest.mark.parametrize("nodes, high", [(["a", "b"], "a"), (["b", "a"], "c")])
+def test_diode_peak_known_answer(nodes, high, peaks_raw):
+    # a rises to +1.0 V while b falls to -0.9 V, so the diode sees 1.9 V either way round.
+    waves = stress.read_raw(peaks_raw)
+    diode = device("xd", "sky130_fd_pr__diode_pw2nd_05v5", nodes)
+    [peak] = stress.device_peaks(diode, stress.classify(diode.model), waves)
+    assert peak.value == pytest.approx(1.9, abs=1e-12)
+    assert peak.high == high
+    assert peak.time == pytest.approx(2e-3, abs=1e-12)
+
+
+def test_diode_with_three_nodes_fails(peaks_raw):
+    waves = stress.read_raw(peaks_raw)
+    diode = device("xd", "sky130_fd_pr__diode_pd2nw_05v5", ["a", "b", "0"])
+    with pytest.raises(StressError, match="takes 2"):
+        stress.device_peaks(diode, stress.V5V_DIODE, waves)
 
 
 @pytest.mark.parametrize("order", [1, -1])

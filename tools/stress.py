@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice_netlist import (  # noqa: E402
     GROUND, KIT_PREFIX, NetlistError, flatten, read_lines, parse_netlist, split_tokens)
+from loop_deaths import LoopError, count_deaths, gate_mean  # noqa: E402
 
 STORE_NODE = "store"
 RAW_NAME = "stress.raw"
@@ -34,6 +35,7 @@ V5V_MOS = Rating("v5v_peak_v", MOS_TERMINALS, 4)
 # Only c, b and e of the bipolars are rated. The NPN's fourth pin is its substrate.
 V5V_PNP = Rating("v5v_peak_v", ("c", "b", "e"), 3)
 V5V_NPN = Rating("v5v_peak_v", ("c", "b", "e"), 4)
+V5V_DIODE = Rating("v5v_peak_v", ("a", "c"), 2)
 
 RATED_FIGURES = ("v1v8_peak_v", "v5v_peak_v")
 RATING_LABELS = {"v1v8_peak_v": "1.8 V", "v5v_peak_v": "5 V"}
@@ -48,6 +50,12 @@ EXACT_CLASSES = {
     "pfet_g5v0d10v5": V5V_MOS,
     "nfet_03v3_nvt": V5V_MOS,
     "nfet_05v0_nvt": V5V_MOS,
+    "diode_pw2nd_05v5": V5V_DIODE,
+    "diode_pw2nd_05v5_lvt": V5V_DIODE,
+    "diode_pw2nd_05v5_nvt": V5V_DIODE,
+    "diode_pd2nw_05v5": V5V_DIODE,
+    "diode_pd2nw_05v5_lvt": V5V_DIODE,
+    "diode_pd2nw_05v5_hvt": V5V_DIODE,
 }
 PREFIX_CLASSES = {
     "pnp_05v5_": V5V_PNP,
@@ -398,6 +406,16 @@ def run(arguments):
                 print(f"  {describe(peak)}")
     print("not rated: " + (", ".join(f"{device.path} ({device.model[len(KIT_PREFIX):]})"
                                      for device in passives) or "none"))
+
+    # loop held, on decks that have the oscillator (its rows fail where these are missing)
+    if {"v(sec)", "v(xkk.g)"} <= waves.values.keys():
+        try:
+            deaths = count_deaths(waves.time, waves.node("sec"))
+            mean = gate_mean(waves.time, waves.node("xkk.g"))
+        except LoopError as error:
+            raise StressError(str(error))
+        print(f"loop_deaths = {deaths}")
+        print(f"gate_mean_v = {mean:.6g}")
 
 
 def parse_arguments(argv):

@@ -5,6 +5,9 @@
 * switch off below 5 % of the feed current with the switch fully on (10 + 48 ohm)
 boff off 0 v = abs(-i(vteg) - i(vpt)) < 0.05*abs({vstep})/58 ? 1 : 0
 
+* PT drive power, a node so that a deck run from .control can save it
+bpower power 0 v = v(pri)*i(vpt)
+
 * charging
 .meas tran store_peak_v max v(store)
 .meas tran t_store_0v9 when v(store)=0.9 rise=1
@@ -16,7 +19,7 @@ boff off 0 v = abs(-i(vteg) - i(vpt)) < 0.05*abs({vstep})/58 ? 1 : 0
 .meas tran store_at_enable_v find v(store) when v(margin)=0 rise=1
 
 * drive, over the last millisecond
-.meas tran pt_power avg par('v(pri)*i(vpt)') from=7m to=8m
+.meas tran pt_power avg v(power) from=7m to=8m
 .meas tran pt_power_uw param='pt_power*1e6'
 .meas tran gate_mean_v avg v(xkk.g) from=7m to=8m
 .meas tran off_fraction avg v(off) from=7m to=8m

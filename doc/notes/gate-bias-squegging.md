@@ -7,3 +7,5 @@ Both clamps rectify. As the swing grows they move G and SEC down, and nothing mo
 Two fixes were tried and dropped. An NMOS keeper on SEC that clamps the negative peaks kept the loop alive but left the gate centred, and STORE reached only 1.01 V in 8 ms. Ideal restore resistors of 30 to 300 Mohm on G and 3 to 30 Mohm on SEC also kept it alive, but slowed charging and are far too large to draw in poly.
 
 The gate pseudo-resistor is now diode-connected (gate and drain on G, source and n-well on VSS). Its junction still clamps G near +0.5 V, and its channel now holds G above about -1.2 V. The gate's self-bias is bounded both ways, so it can't sink far enough to hold the switch off, and the gate still swings well below threshold for a class C off window. With this change, and the switch of the note on switch width, the loop ran through 8 ms at +/-100, +150 and +/-200 mV at tt, ss_cold and ff_hot, with 10, 15 and 20 switch fingers (schematic, 45 runs of scratch copies of the charge_p150 deck, not kept). The charge and stress benches confirm it at every corner.
+
+This bias left a dead band at small swing, where nothing held G's mean down. A second PMOS now pulls G down from about +0.2 V, as the note on the gate bias dead band describes.
