@@ -1,34 +1,74 @@
-* kk_iref: self-cascode subthreshold current reference, about 4 nA a branch
+* kk_iref: self-cascode subthreshold current reference, about 3 nA a branch
 
 .subckt kk_iref store vss pbias nbias ready
 
 * pmos mirror
-* L = 8 um keeps the branch ratio within a few percent as STORE moves
-xpa pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpb nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* half current into the self-cascode gate saves 2 nA
-xpc scm_gate pbias store store sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Unit W/L = 4/8, shared with every pbias copy in kk_monitor. A branch is eight units and
+* the self-cascode gate four. Their mismatch sets most of the trip spread, so the set is large.
+xpa_1 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa_2 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa_3 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa_4 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa_5 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa_6 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa_7 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpa_8 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb_1 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb_2 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb_3 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb_4 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb_5 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb_6 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb_7 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpb_8 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc_1 scm_gate pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc_2 scm_gate pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc_3 scm_gate pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc_4 scm_gate pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* weak-inversion pair, 1:16 sets ptat near Ut*ln(16)
-xn1 nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn2 pbias nbias ptat vss sky130_fd_pr__nfet_01v8_lvt w=2 l=8 m=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* weak-inversion pair
+* Unit W/L = 8/8, 1:16 by count sets ptat near Ut*ln(16). The nbias copies in
+* kk_monitor use the same unit.
+xn1 nbias nbias vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2_1 pbias nbias ptat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2_2 pbias nbias ptat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2_3 pbias nbias ptat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2_4 pbias nbias ptat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2_5 pbias nbias ptat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2_6 pbias nbias ptat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2_7 pbias nbias ptat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2_8 pbias nbias ptat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2_9 pbias nbias ptat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2_10 pbias nbias ptat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2_11 pbias nbias ptat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2_12 pbias nbias ptat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2_13 pbias nbias ptat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2_14 pbias nbias ptat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2_15 pbias nbias ptat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn2_16 pbias nbias ptat vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * self-cascode
-* The upper device (L = 40 um) runs saturated and the lower one (L = 72 um) in triode,
-* both near moderate inversion. Their lengths set the current.
-xn3a scm_gate scm_gate scm_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn3b scm_mid scm_gate ptat vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn4a ptat scm_gate tri1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn4b tri1 scm_gate tri2 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn4c tri2 scm_gate tri3 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xn4d tri3 scm_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=18 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Unit W/L = 0.84/20. The diode is four units in series and runs saturated, the
+* triode device seven, both near moderate inversion. Their lengths set the current.
+xn3_1 scm_gate scm_gate scm_mid1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn3_2 scm_mid1 scm_gate scm_mid2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn3_3 scm_mid2 scm_gate scm_mid3 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn3_4 scm_mid3 scm_gate ptat vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn4_1 ptat scm_gate tri1 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn4_2 tri1 scm_gate tri2 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn4_3 tri2 scm_gate tri3 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn4_4 tri3 scm_gate tri4 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn4_5 tri4 scm_gate tri5 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn4_6 tri5 scm_gate tri6 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xn4_7 tri6 scm_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * start-up
-* READY is held low by its capacitor until the mirror charges it to STORE, so the two
+* READY is held low by its capacitor until one mirror unit charges it to STORE, so the two
 * kick devices only conduct before the reference runs. Both the pair and the self-cascode
-* gate are kicked, because kicking nbias alone can leave the self-cascode off.
-xsu1 nbias ready store store sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu2 scm_gate ready store store sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsu3 ready pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gate are kicked, because kicking nbias alone can leave the self-cascode off. At 70 C the
+* mirror leaks enough to keep READY near STORE, and the reference starts on that leakage.
+xsu1 nbias ready store store sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsu2 scm_gate ready store store sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsu3 ready pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcsu ready vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends

@@ -1,0 +1,1 @@
+* monitor_trip sample whose run left no log
