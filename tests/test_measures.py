@@ -180,23 +180,29 @@ def test_trip_without_en_fails(tmp_path):
 
 # start
 
-START = ["sec_early", "sec_late", "amp_ratio", "store_peak_v"]
+START = ["sec_early", "sec_late", "sec_late_pumping", "amp_ratio", "store_peak_v"]
 
 
-@pytest.mark.parametrize("early, late, ratio", [("0.4", "1.0", 2.5), ("1.0", "0.4", 0.4)])
+@pytest.mark.parametrize("early, late, ratio", [
+    ("0.4", "1.0", 2.5), ("1.0", "0.7", 0.7), ("0.4", "0.55", 0.0), ("0.2", "0.6", 3.0)])
 def test_start_swing_ratio(tmp_path, early, late, ratio):
     found = measure("meas_start.sp", tmp_path, START,
                     {"early_amp=0.4 late_amp=1.0": f"early_amp={early} late_amp={late}"})
     assert found["sec_early"] == pytest.approx(2 * float(early), rel=1e-3)
     assert found["sec_late"] == pytest.approx(2 * float(late), rel=1e-3)
-    assert found["amp_ratio"] == pytest.approx(ratio, rel=2e-3)
+    assert found["amp_ratio"] == pytest.approx(ratio, rel=2e-3, abs=1e-12)
     assert found["store_peak_v"] == pytest.approx(0.35, rel=1e-3)
+
+    # 1.1 V peak to peak stays under the doubler's 1.15 V, 1.2 V clears it
+    pumping = 2 * float(late) if 2 * float(late) > 1.15 else 0.0
+    assert found["sec_late_pumping"] == pytest.approx(pumping, rel=1e-3, abs=1e-12)
 
 
 def test_start_without_sec_fails(tmp_path):
     found = measure("meas_start_no_sec.sp", tmp_path, START)
     assert found["sec_early"] is None
     assert found["sec_late"] is None
+    assert found["sec_late_pumping"] is None
     assert found["amp_ratio"] is None
 
 
@@ -216,3 +222,35 @@ def test_reference_current_and_start_level(tmp_path):
 
     # half of 4 nA is reached at 3.6 ms on the rise to 5 nA
     assert found["v_start_v"] == pytest.approx(0.72, rel=1e-3)
+
+
+# EN edge
+
+EDGE = ["en_t20", "en_t90", "en_rise_us"]
+
+
+def test_en_edge_known_answer(tmp_path):
+    # 0.2 V at 1.2 ms and 0.9 V at 1.9 ms on the way up; the fall at 5 ms is not read.
+    found = measure("meas_edge.sp", tmp_path, EDGE)
+    assert found["en_t20"] == pytest.approx(1.2e-3, rel=1e-3)
+    assert found["en_t90"] == pytest.approx(1.9e-3, rel=1e-3)
+    assert found["en_rise_us"] == pytest.approx(700, rel=1e-2)
+
+
+@pytest.mark.parametrize("store", ["0.5", "2"])
+def test_en_edge_scales_with_store(store, tmp_path):
+    # 90 % of STORE, never below 0.2 V: 0.45 V at 1.45 ms, or 1.8 V never reached.
+    replace = {"vstore store 0 1": f"vstore store 0 {store}"}
+    found = measure("meas_edge.sp", tmp_path, EDGE, replace)
+    if store == "0.5":
+        assert found["en_rise_us"] == pytest.approx(250, rel=1e-2)
+    else:
+        assert found["en_t90"] is None
+        assert found["en_rise_us"] is None
+
+
+def test_en_edge_short_of_store_fails(tmp_path):
+    found = measure("meas_edge_slow.sp", tmp_path, EDGE)
+    assert found["en_t20"] == pytest.approx(1.25e-3, rel=1e-3)
+    assert found["en_t90"] is None
+    assert found["en_rise_us"] is None
