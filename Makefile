@@ -34,3 +34,47 @@ test: pytest pending signoff
 
 clean:
 	rm -rf build
+
+# drawn cells, one GDS a cell under build/layout, before any sign-off run
+MAGIC ?= magic
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-png
+signoff: layout
+
+layout:
+	@mkdir -p build/layout
+	rm -f build/layout/*.gds
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/komkick.tcl </dev/null >build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+
+# the layout plots in the documents
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/kk_switch.gds doc/kk_switch.png --width 480
+	$(KLAYOUT_PYTHON) layout/plot.py build/layout/komkick_core.gds doc/komkick_core.png --width 960
+
+# smallest start of each polarity at each corner, recorded in doc/results
+.PHONY: minstart
+minstart: check
+	$(PYTHON) tools/minstart.py --jobs 6 --out build/minstart --record doc/results/minstart.md
+
+# monitor trips over 200 mismatch samples a run, recorded in doc/results
+mismatch: check
+	$(PYTHON) tools/mismatch.py --samples 200
+
+# D1's substrate current beside the least sink that upsets the monitor, recorded in doc/results
+.PHONY: substrate
+substrate: check
+	@mkdir -p doc/results build/substrate
+	@{ echo "# Substrate injection"; echo; \
+	  echo "Written by \`make substrate\` at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design benches tools || echo ' with uncommitted changes'). D1's figures come from \`signoff sim signoff/komkick.toml d1_body --corner C --schematic\` and the sinks from \`signoff sim signoff/komkick.toml inject --corner C\`, as printed."; \
+	  echo; echo '```'; \
+	  for corner in tt ss_cold ff_hot; do \
+	    for bench in d1_body inject; do \
+	      log=build/substrate/$${bench}_$$corner.log; flags=$$([ $$bench = d1_body ] && echo --schematic); \
+	      $(SIGNOFF) sim signoff/komkick.toml $$bench --corner $$corner $$flags --out build/substrate/$${bench}_$$corner -j 2 >$$log 2>&1 || { cat $$log >&2; exit 1; }; \
+	      grep "^$$bench $$corner: [a-z_0-9]*=" $$log | grep -iv 'ngspice\|error' || { cat $$log >&2; exit 1; }; \
+	    done; \
+	  done; echo '```'; } > build/substrate.md
+	mv build/substrate.md doc/results/substrate.md
+	cat doc/results/substrate.md

@@ -5,7 +5,10 @@
 * SEC from a sine through 10 ohm, STORE held through 10 ohm
 vsec drv 0 sin(0 {vpp/2} {fsec})
 rsec drv sec 10
-xdbl sec store 0 kk_doubler
+xdbl sec p store 0 kk_doubler
+
+* D2's well PNP, which the drawn doubler does not hold
+xq2 0 store p sky130_fd_pr__pnp_05v5_W3p40L3p40 m=22
 vhold hold 0 dc {vst}
 rhold store hold 10
 
@@ -13,10 +16,11 @@ rhold store hold 10
 set num_threads=1
 save i(vhold)
 
+* SEC peak to peak and STORE in tenths of a volt.
 * Each point runs 40 cycles and averages the last 10, once the pump has settled.
-foreach a 2 3 4
+foreach a 20 30 35 40
   foreach s 06 09 12
-    alterparam vpp = $a
+    alterparam vpp = {$a}/10
     alterparam vst = {$s}/10
     reset
     tran 20n 363.64u 0 20n

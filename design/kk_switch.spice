@@ -1,8 +1,10 @@
 * kk_switch: native NMOS switch and feed resistor
 
 .subckt kk_switch vin pri g vss
-* feed, 48 ohm of unsalicided poly, 10 um wide for 4 mA
-xrfeed vin pri sky130_fd_pr__res_generic_po w=10 l=10
+* feed, 48 ohm of unsalicided poly with its heads
+* The model counts the body alone, 42 ohm here. Each head, 1.6 um of poly and
+* three contact rows, extracts at 2.9 ohm, so the body is 0.875 square.
+xrfeed vin pri sky130_fd_pr__res_generic_po w=40 l=35
 
 * native switch, 15 fingers of 20 um
 * L = 0.5 um exactly. From 0.6 um the native threshold turns positive.
