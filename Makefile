@@ -67,7 +67,7 @@ mismatch: check
 substrate: check
 	@mkdir -p doc/results build/substrate
 	@{ echo "# Substrate injection"; echo; \
-	  echo "Written by \`make substrate\` at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design benches tools || echo ' with uncommitted changes'). D1's figures come from \`signoff sim signoff/komkick.toml d1_body --corner C --schematic\` and the sinks from \`signoff sim signoff/komkick.toml inject --corner C\`, as printed."; \
+	  echo "Written by \`make substrate\` at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- design benches tools signoff layout || echo ' with uncommitted changes'). D1's figures come from \`signoff sim signoff/komkick.toml d1_body --corner C --schematic\` (schematic), and the sinks from \`signoff sim signoff/komkick.toml inject --corner C\` (the drawn reference and monitor, extracted), as printed."; \
 	  echo; echo '```'; \
 	  for corner in tt ss_cold ff_hot; do \
 	    for bench in d1_body inject; do \

@@ -129,3 +129,118 @@ Figures are from ``signoff run signoff/komkick.toml`` on the schematic, with blo
      - minor
      - None yet. The locked trip row holds with margin.
      - monitor_trip over 30 samples at each corner: 0.863 to 0.961 V. Note on the monitor spread.
+
+Review of the first build
+-------------------------
+
+The first build was then read as a designer reads it, netlists and waveforms at every corner, with runs beyond its benches. Its findings are E1 to E9. A review of the work that followed added W1 to W5, and the faults that this round met only in simulation or in the checks are D6 to D11. Figures marked extracted come from ``signoff run signoff/komkick.toml``, whose leaves are the drawn cells, and the others from ``signoff sim`` on the schematic, as each row says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and where it stands
+   * - E1
+     - The gate bias let G's mean drift up at small swing, so the loop died between about 10 and 55 mV and on a slow input ramp (enable at 34.7 ms on a 50 ms ramp to +150 mV at tt).
+     - serious
+     - A second PMOS on G (xmpb, source on G, n-well on VSS) that leaks from about +0.2 V and clamps G's positive peaks, with xmpg still holding G above about -1.2 V. Every top-level deck runs at reltol = 1e-4, because most of the drift was the solver's charge error on G (note on the gate bias dead band).
+     - ramp_p150 and ramp_m150 with a seeded trrandom source sized from pri_noise, and loop_deaths on both ramps and on the ±100, +150 and ±200 mV runs, all rows of our own at every corner. Schematic: enable at 21.3 to 23.0 ms on the ramps, no death anywhere. ``make minstart``: +35 and -30 mV at every corner, against ±40 to ±60 mV before. Note that G takes several milliseconds to recover after a full swing stops (-0.1 V after 4 ms at tt, gate_rest variant run while drawing), which is slower than the plan's aim, while no run shows a death.
+   * - E2
+     - In 2 of 100 mismatch samples at ff_hot EN never rose, because REF_OFF was held by a 1 nA sink against an off PMOS's leak.
+     - serious
+     - REF_OFF is driven by a full inverter on READY (note on the hold-off leak).
+     - ``make mismatch``: 200 samples at tt, ss_cold, ff_hot and at tt at 0 and 70 C, no sample in which EN never rises (schematic).
+   * - E3
+     - The falling trip was 0.745 to 0.835 V over the 90 samples of CI, below the specification's 0.8 V.
+     - serious
+     - Trip centred near 0.92 V, hysteresis about 50 mV at tt, sigma near 7 mV from larger unit devices (notes on the trip level and the hysteresis).
+     - enable_low_falling over 30 samples at every corner, enable_low_falling_temp and monitor_trip_temp at tt at 0 and 70 C. ``make mismatch``: falling trip 0.812 V at least (tt at 0 C), rising trip 0.873 to 0.989 V over all 1000 samples (schematic).
+   * - E4
+     - SEC swings about 3.5 V below the substrate, so an ordinary pad diode clamps it and stops the charging.
+     - serious
+     - SEC's pad is a stack of seven 5 V NMOS diodes, each in an isolated p-well, with no n+ in the substrate on SEC. The other ports have ordinary pads. The board carries all of them, and the rating tool rates every kit device that they use (note on SEC's pad protection).
+     - Every top-level bench runs with the pads. stress_p200 and stress_m200 put the largest 5 V stress on SEC's own well, 4.0 to 4.6 V extracted and up to 5.0 V on the schematic, against 5.5 V.
+   * - E5
+     - D1 injects a quarter of its current into the substrate, which SPICE counts as charge into P.
+     - serious
+     - D1 and the switch in p+ rings and n-well collector rings on VSS, the STORE blocks 390 um and more away (note on the layout of the core).
+     - d1_body (schematic) and inject (extracted reference and monitor), both in ``make substrate``: D1's junction carries 0.53 of 2.1 uA on average at +150 mV and tt, 5.4 uA at its peak, while 75 pA drawn from TRIP_N moves the rising trip by 20 mV (143 pA at ff_hot, against 0.82 uA). The rings must keep what reaches the monitor's nodes below about 1e-4 of D1's junction current. No simulation shows the rings' share, and it stands in the pending list.
+   * - E6
+     - Stale comments, and mirror ratios made by length or by one m = 16 instance.
+     - minor
+     - Matched sets built from unit devices as separate instances, drawn common-centroid with dummies.
+     - ``make mismatch`` simulates every unit apart. LVS of kk_iref and kk_monitor.
+   * - E7
+     - The monitor and reference drew 43.7 nA at 1.0 V at ff_hot.
+     - minor
+     - Smaller branch currents (about 2.8 nA a branch at tt).
+     - monitor_iq_all, a row of our own at every corner: 13.3, 9.5 and 31.1 nA at tt, ss_cold and ff_hot (schematic).
+   * - E8
+     - EN took 0.14 to 0.34 ms to rise, so a CMOS gate on EN draws crowbar current while it crosses.
+     - minor
+     - None in the circuit. The edge is printed and stated in the README.
+     - charge_p150 prints en_rise_us, 0.2 V to 90% of STORE: 382 us at tt (schematic).
+   * - E9
+     - The binding rows were run only on the schematic.
+     - serious
+     - Every leaf has its layout in ``signoff/komkick.toml``, so every locked row runs on the extracted leaves, and komkick_core has its own configuration whose row is the enable time on the whole extracted IP.
+     - ``signoff run`` of every configuration in CI.
+   * - W1
+     - Monitor aims of 0.85 to 0.95 V rising and 0.83 V falling could not hold with a 130 mV spread.
+     - serious
+     - Hysteresis near 50 mV, rising trip near 0.92 V, sigma near 7 mV.
+     - As E3.
+   * - W2
+     - A centred gate charged only to 1.01 V in 8 ms.
+     - serious
+     - The bias is a window, with G's mean near -0.26 V at full swing and 0 to -0.1 V at small swing.
+     - As E1, with gate_mean_v printed by every top-level run.
+   * - W3
+     - Lifting SEC above -0.3 V cannot serve an ordinary pad.
+     - serious
+     - SEC's own protection, as E4.
+     - As E4.
+   * - W4
+     - The model had no run for the drive.
+     - serious
+     - To come with the model.
+     - Not built yet. model_agreement stands in the pending list.
+   * - W5
+     - D2 tied to VSS slows the charge to 0.9 V by only 1.3 to 2 times, which no 8 ms row catches.
+     - serious
+     - kk_doubler's own row holds the charge a cycle at 3.5 V peak to peak into 1.2 V, where D2 with its body on VSS gives 18.9 to 23.2 pC against the 27 pC bound.
+     - doubler_charge in the kk_doubler configuration: 30.8, 31.8 and 28.5 pC extracted. The fault itself is not built yet and stands in the pending list.
+   * - D6
+     - Most of G's drift at small swing was the solver's charge error, and the loop's death on a ramp changed with a 0 V source on G.
+     - serious
+     - reltol = 1e-4 in every top-level deck, with its reason beside it.
+     - Note on the gate bias dead band.
+   * - D7
+     - R_feed read 71 ohm extracted against 48 ohm drawn, because Magic lumps a single contact row into about 9 ohm.
+     - serious
+     - Three contact rows a head and a 40 by 35 um body: 47.9 ohm extracted at tt.
+     - switch_rfeed in the kk_switch configuration, extracted with resistance. Note on the feed resistor's heads.
+   * - D8
+     - The first drawn monitor put about 120 fF on DETECT and TRIP_N and moved the trips by +23 and -33 mV.
+     - serious
+     - Rows centred on the comparator and local risers, 25 and 8 fF.
+     - monitor_trip on the extracted monitor. Note on the monitor's wiring load.
+   * - D9
+     - Two or more of the kit's junction diodes in series had no operating point in ngspice.
+     - minor
+     - MOS diodes and grounded-gate devices in the pads.
+     - Note on SEC's pad protection.
+   * - D10
+     - The core extracted with resistance held 9,104 resistors, and its 8 ms run hit signoff's 30-minute time-out.
+     - minor
+     - The core is extracted with capacitance only. kk_switch keeps resistance extraction.
+     - Note on resistance extraction of the core.
+   * - D11
+     - On the schematic at ss_cold, a node inside the reference's series triode stack (tri2) jumps to 2.2 V while STORE is at 0.47 V, so stress_p200 reads 2.19 V on a 1.8 V device.
+     - minor
+     - None in the circuit. No physical path lifts a node of an NMOS stack above STORE, and tighter abstol or a shunt on every node did not remove it, so we take it as the solver's on a node that only femtoamps define. With the extracted reference the same run reads 1.50 V.
+     - rating_1v8_p200 on the extracted leaves at every corner. Note on the reference stack node.

@@ -1,11 +1,11 @@
 # Komkick
 
-Komkick is a battery-less kick-start IP in SKY130 for the thermoelectric harvester chip of a wireless sensor node. It starts from a thermoelectric generator's tens of millivolts, of either polarity, charges the storage node and raises enable, with no switching matrix and no magnetic part. A normally-on native NMOS and an off-chip Rosen piezoelectric transformer (PT) oscillate at the PT's resonance, a Dickson doubler charges STORE from the PT secondary, a two-device shunt clamp bounds STORE near 1.5 V, and a nanoamp monitor asserts EN above 0.9 V.
+Komkick is a battery-less kick-start IP in SKY130 for the thermoelectric harvester chip of a wireless sensor node. It starts from a thermoelectric generator's tens of millivolts, of either polarity, charges the storage node and raises enable, with no switching matrix and no magnetic part. A normally-on native NMOS and an off-chip Rosen piezoelectric transformer (PT) oscillate at the PT's resonance, a Dickson doubler charges STORE from the PT secondary, a two-device shunt clamp bounds STORE near 1.5 V, and a nanoamp monitor asserts EN near 0.92 V and releases it near 0.86 V.
 
 ```
  TEG 10 ohm   VIN                PRI                         SEC
  --/\/\--+--[R_feed 48]--+-----> PT primary    PT secondary -+--[C_c 0.8p]--+ G
-         |               |       (off-chip,                  |              +-- diode PMOS to VSS
+         |               |       (off-chip,                  |              +-- two PMOS to VSS
          |            M_sw <-- G  two-mode BVD)              +-- PMOS keeper to VSS
          |         (native, 300 um)                          |
         VSS              VSS                                 +--[C_pump 25p]-- P --D2--> STORE --+-- kk_clamp
@@ -13,59 +13,104 @@ Komkick is a battery-less kick-start IP in SKY130 for the thermoelectric harvest
                                                                                                   +-- kk_iref --> kk_monitor --> EN (1 pF)
 ```
 
-A positive input runs the loop on the PT's second mode near 110 kHz, and a negative one on its first mode near 58 kHz, because the two modes couple to the secondary with opposite sign. The switch gate is AC-coupled and self-biased into class C by a diode-connected PMOS, which also keeps the bias from sinking far enough to stop the loop (see `doc/notes/gate-bias-squegging.md`).
+A positive input runs the loop on the PT's second mode near 110 kHz, and a negative one on its first mode near 58 kHz, because the two modes couple to the secondary with opposite sign. The switch gate is AC-coupled and biased by two 5 V PMOS pseudo-resistors. One holds G above about -1.2 V so that the class C bias can never hold the switch off (`doc/notes/gate-bias-squegging.md`), and the other leaks from about +0.2 V and clamps G's positive peaks, so that G's mean can't drift up at small swing (`doc/notes/gate-bias-dead-band.md`). At +150 mV G's mean sits near -0.26 V and the switch is off for about half of the cycle.
+
+The whole IP is drawn. Every leaf is a cell of `layout/komkick.tcl`, and `komkick_core` is their assembly, 655 by 162 um.
+
+![komkick_core](doc/komkick_core.png)
 
 ## Results
 
-Every figure below is from `signoff run signoff/komkick.toml` on the schematic (transistors with junction areas and estimated wire loads). Nothing is drawn or extracted yet, so no row has been met on an extracted layout. The monitor trip includes 30 mismatch samples at each corner.
+The extracted figures are from `signoff run signoff/komkick.toml`, in which every leaf is its drawn and extracted cell (kk_switch with resistance, the others with capacitance only) and the wiring between the leaves is estimated. The schematic figures are from `signoff sim signoff/komkick.toml BENCHES --corner C --schematic --samples 0`. Both runs carry the pads of the harvester chip on the board. The monitor rows of the extracted run include 30 mismatch samples at each corner, and the schematic's are nominal. The 200-sample figures are in `doc/results/monitor-mismatch.md` (schematic).
 
-| Row | Limit | tt | ss_cold (0 C) | ff_hot (70 C) |
-|---|---|---|---|---|
-| STORE past 0.5 V after +100 mV | at most 8 ms | 2.29 ms | 2.31 ms | 2.31 ms |
-| STORE past 0.5 V after -100 mV | at most 8 ms | 2.11 ms | 2.06 ms | 2.31 ms |
-| STORE within 8 ms of +150 mV | at least 1.2 V | 1.41 V | 1.49 V | 1.31 V |
-| EN asserted after +150 mV | at most 8 ms | 2.41 ms | 2.51 ms | 2.63 ms |
-| STORE when EN is first asserted | at least 0.8 V | 0.94 V | 0.96 V | 0.95 V |
-| 1.8 V device peak, +200 / -200 mV | at most 1.95 V | 1.44 / 1.41 V | 1.52 / 1.49 V | 1.34 / 1.31 V |
-| 5 V and native device peak, +200 / -200 mV | at most 5.5 V | 3.02 / 3.35 V | 2.98 / 3.33 V | 3.02 / 3.30 V |
-| STORE peak, +200 / -200 mV | at most 1.75 V | 1.44 / 1.41 V | 1.52 / 1.49 V | 1.34 / 1.31 V |
-| Monitor rising trip, over mismatch | 0.8 to 1.0 V | 0.863 to 0.961 V over the three corners | | |
-| Monitor and reference current at 1.0 V | at most 40 nA | 23.2 nA | | |
-| Reference current 10 ms after STORE rises | at least 1 nA | 3.92 nA | 2.66 nA | 6.76 nA |
-| Model time to 0.9 V against the transistors | at most 15 % | not built yet | | |
-| Stretch: SEC swing ratio at +50 mV | at least 1 | 1.14 | | |
-| Stretch: SEC swing ratio behind 3.3 kohm at +200 mV | at least 1 | 2.47, but STORE stays at 0 V | | |
+| Row | Limit | tt, schematic | tt, extracted | ss_cold (0 C), schematic | ss_cold, extracted | ff_hot (70 C), schematic | ff_hot, extracted |
+|---|---|---|---|---|---|---|---|
+| STORE past 0.5 V after +100 mV | at most 8 ms | 2.02 ms | 2.16 ms | 2.11 ms | 2.28 ms | 2.10 ms | 2.22 ms |
+| STORE past 0.5 V after -100 mV | at most 8 ms | 2.49 ms | 2.42 ms | 2.33 ms | 2.27 ms | 2.82 ms | 2.76 ms |
+| STORE within 8 ms of +150 mV | at least 1.2 V | 1.39 V | 1.40 V | 1.47 V | 1.47 V | 1.29 V | 1.29 V |
+| EN asserted after +150 mV | at most 8 ms | 3.02 ms | 3.02 ms | 3.10 ms | 3.09 ms | 3.35 ms | 3.39 ms |
+| STORE when EN is first asserted | at least 0.8 V | 0.99 V | 1.00 V | 1.04 V | 1.05 V | 0.99 V | 0.99 V |
+| 1.8 V device peak, +200 mV | at most 1.95 V | 1.42 V | 1.42 V | 2.19 V (see below) | 1.50 V | 1.32 V | 1.32 V |
+| 1.8 V device peak, -200 mV | at most 1.95 V | 1.40 V | 1.40 V | 1.83 V (see below) | 1.48 V | 1.30 V | 1.29 V |
+| 5 V and native device peak, +200 mV | at most 5.5 V | 4.16 V | 4.18 V | 4.26 V | 4.28 V | 3.95 V | 3.97 V |
+| 5 V and native device peak, -200 mV | at most 5.5 V | 4.98 V | 4.43 V | 4.96 V | 4.56 V | 4.82 V | 4.18 V |
+| STORE peak, +200 / -200 mV | at most 1.75 V | 1.42 / 1.40 V | 1.42 / 1.40 V | 1.50 / 1.48 V | 1.50 / 1.48 V | 1.32 / 1.30 V | 1.32 / 1.29 V |
+| Monitor rising trip | 0.8 to 1.0 V | 0.911 V | 0.907 to 0.935 V | 0.916 V | 0.915 to 0.942 V | 0.956 V | 0.948 to 0.994 V |
+| Monitor falling trip | at least 0.8 V | 0.860 V | 0.837 to 0.868 V | 0.854 V | 0.826 to 0.862 V | 0.917 V | 0.901 to 0.949 V |
+| Monitor and reference current at 1.0 V | at most 40 nA, at tt | 13.3 nA | 13.3 nA | | | | |
+| Reference current 10 ms after STORE rises | at least 1 nA | 2.84 nA | 2.84 nA | 2.04 nA | 2.04 nA | 6.34 nA | 6.34 nA |
+| Model time to 0.9 V against the transistors | at most 15 % | not built yet | | | | | |
+| Stretch: SEC swing ratio at +50 mV | at least 1 | 1.38 | 1.37 | | | | |
+| Stretch: SEC swing ratio behind 3.3 kohm at +200 mV | at least 1 | 0 | 0 | | | | |
 
-The +150 mV run at tt puts 9.2 uW into the PT, with the switch off for 48% of the cycle and the gate at a mean of -0.12 V (`make charge`). Behind 3.3 kohm, SEC grows only from 11 to 27 mV peak to peak and nothing charges, so that stretch row passes by its letter alone.
+The extracted monitor figures span the 30 mismatch samples of each corner. The schematic's are nominal, from `doc/results/monitor-corners.md` at tt and from the schematic run above at the other two corners. On the schematic at ss_cold, a node inside the reference's series stack jumps above STORE before the reference starts, which no physical path allows, and the extracted reference does not show it (`doc/notes/iref-stack-node.md`). The binding rows are judged on the extracted leaves.
 
-What is not built yet, and every figure not met, is listed in `signoff/pending`, which CI prints at every run. The review of the plan and what each finding changed are in `doc/design_review.rst`, and each design failure met so far has a note in `doc/notes/`.
+Rows of our own, held at every corner:
+
+| Row | Limit | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted | ff_hot, schematic | ff_hot, extracted |
+|---|---|---|---|---|---|---|---|
+| EN on a 50 ms ramp to +150 mV | at most 58 ms | 21.8 ms | 22.6 ms | 22.1 ms | 22.9 ms | 22.8 ms | 23.7 ms |
+| EN on a 50 ms ramp to -150 mV | at most 58 ms | 21.2 ms | 21.7 ms | 21.3 ms | 21.8 ms | 22.8 ms | 23.3 ms |
+| Loop deaths on both ramps and at +/-100, +150 and +/-200 mV | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| Monitor and reference current at 1.0 V | at most 40 nA | 13.3 nA | 13.3 nA | 9.5 nA | 9.5 nA | 31.1 nA | 31.1 nA |
+
+The temperature rows run the monitor at tt at 0 and 70 C, nominal. The rising trip is 0.891 and 0.949 V on the schematic and 0.899 and 0.955 V extracted, and the falling trip 0.835 and 0.904 V on the schematic and 0.823 and 0.896 V extracted. The falling trip at tt and 0 C is the one with the least room. Over 200 samples on the schematic it reaches down to 0.812 V, and the extracted monitor sits about 12 mV lower, so at that temperature a few samples of the drawn monitor may fall below 0.8 V (no mismatch run was made on the extracted monitor).
+
+The +150 mV run at tt puts 7.4 uW into the PT, with the switch off for 52% of the cycle and G at a mean of -0.26 V (charge_p150, extracted). EN takes 374 us at tt, 513 us at ss_cold and 190 us at ff_hot to rise from 0.2 V to 90% of STORE (en_rise_us of charge_p150, extracted), because it is pulled up by one reference branch. A CMOS gate on EN therefore carries crossover current for that long, and a load that can't stand that should follow EN with a Schmitt trigger.
+
+The smallest input that charges STORE past 0.3 V in 8 ms is +35 mV and -30 mV at every corner (`make minstart`, schematic, `doc/results/minstart.md`). Behind 3.3 kohm the stage sees only about 6 mV, so that stretch row is missed (`doc/notes/start-behind-3k3.md`).
+
+The assembly's own configuration, `signoff/komkick_core.toml`, runs the +150 mV start-up on the whole extracted core, its wiring included. EN is asserted after 2.94, 3.00 and 3.32 ms at tt, ss_cold and ff_hot. The core is extracted with capacitance only there, so R_feed is its 42.2 ohm body without the contact heads, and those times are slightly optimistic (`doc/notes/core-resistance-extraction.md`).
+
+What is not built yet, and every figure not met, is listed in `signoff/pending`, which CI prints at every run. The review of the plan and of the first build, and what each finding changed, are in `doc/design_review.rst`. Each design failure met so far has a note in `doc/notes/`.
 
 ## Ports
 
-| Port | Direction | Range | Description |
-|---|---|---|---|
-| VIN | input | -200 to +200 mV | Generator terminal, behind its 10 ohm |
-| PRI | output | within +/-0.5 V | Drives the PT primary electrode |
-| SEC | input | about -3.5 to +1 V | PT secondary electrode |
-| STORE | inout | 0 to 1.75 V | Storage node, 10 nF with 20 Mohm off-chip |
-| EN | output | VSS to STORE | Enable, asserted above the rising trip, 1 pF load |
-| VSS | ground | | Generator return, PT common electrode, substrate |
+| Port | Direction | Range | Description | Pad protection |
+|---|---|---|---|---|
+| VIN | input | -200 to +200 mV | Generator terminal, behind its 10 ohm | Grounded-gate 5 V NMOS to VSS, PMOS diode to STORE |
+| PRI | output | within +/-0.5 V | Drives the PT primary electrode | Grounded-gate 5 V NMOS to VSS, PMOS diode to STORE |
+| SEC | input | about -3.5 to +1 V | PT secondary electrode | Seven 5 V NMOS diodes in series to VSS, each in its own isolated p-well, deep n-wells on STORE. No n+ diffusion in the substrate on SEC |
+| STORE | inout | 0 to 1.75 V | Storage node, 10 nF with 20 Mohm off-chip | Grounded-gate 5 V NMOS to VSS as the rail clamp |
+| EN | output | VSS to STORE | Enable, asserted above the rising trip, 1 pF load | Grounded-gate 5 V NMOS to VSS, PMOS diode to STORE |
+| VSS | ground | | Generator return, PT common electrode, substrate | |
+
+SEC can't have an ordinary pad. Its diodes would go to VSS and STORE, the only rails, and would hold SEC within about -0.6 V and STORE + 0.6 V, which stops the charging (`doc/notes/sec-pad-protection.md`). SEC's stack blocks its whole swing and conducts only below about -5 V, and SEC's own p-well conducts into STORE above STORE + 0.6 V, which is its path to the STORE rail clamp. These pads belong to the harvester chip and are not in `komkick_core`. The board in `benches/parts/` carries them as kit devices, so their leakage and capacitance load every top-level bench, and the rating check covers them. The largest 5 V stress is then on SEC's own well, from STORE down to SEC.
+
+## Layout
+
+| Cell | Size (um) | Area (um2) |
+|---|---|---|
+| kk_switch | 40.0 x 70.8 | 2,832 |
+| kk_gatebias | 48.2 x 20.4 | 983 |
+| kk_doubler | 233.1 x 88.3 | 20,572 |
+| kk_clamp | 3.8 x 5.6 | 21 |
+| kk_iref | 137.9 x 123.4 | 17,020 |
+| kk_monitor | 147.2 x 130.0 | 19,138 |
+| komkick_core | 655.1 x 162.0 | 106,116 |
+
+Each leaf and the core have a configuration of kind analog in `signoff/` with zero DRC errors, an LVS match and one row of the block alone. D2's vertical well PNP is not extracted by Magic, so it sits in `komkick`, one level above the drawn core, in every simulation. The matched sets of the reference and the monitor are drawn common-centroid with dummies from unit devices (`doc/notes/core-layout.md`).
+
+D1's source on P goes 0.56 to 0.69 V below VSS every cycle, and its junction to the substrate carries 21 to 38% of its current at +150 mV, 0.45 to 0.82 uA on average and 4.6 to 6.8 uA at its peak over the three corners (d1_body, schematic). The monitor is upset (its rising trip moved by 20 mV, or EN lost or raised early) by far less. A sink of 75 to 143 pA on TRIP_N is enough, 0.12 to 0.32 nA on SENSE, 0.15 to 0.38 nA on DETECT and 0.69 to 3.1 nA on EN, while REF_OFF, now driven by an inverter, takes more than 1 uA (inject, on the extracted reference and monitor). Both come from `make substrate`, recorded in `doc/results/substrate.md`. The p+ ring and the n-well collector ring on VSS around D1 and around the switch, and the 390 um from D1 to the monitor, must therefore keep the share of D1's junction current that reaches any monitor node below about 1e-4. SPICE models no substrate, so no run here shows that share.
 
 ## Using it
 
-`make charge` runs the +150 mV start-up at tt and prints its figures. `make test` runs the unit tests with pytest, prints the pending list and then runs `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what it needs and calls `make test`. A whole `.ci/run` took 73 s on 8 cores in a fresh clone, 63 s of it in `signoff run`.
+`make layout` draws every cell into `build/layout/`, and `make layout-png` redraws the plots in `doc/`. `make charge` runs the +150 mV start-up at tt and prints its figures. `make test` runs the unit tests with pytest, prints the pending list, draws the layout and then runs `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what it needs and calls `make test`.
 
-The project needs ngspice, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`. signoff judges every row at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+Longer runs are make targets that record their results in `doc/results/`, failures too: `make minstart` (smallest starting input, about an hour of CPU), `make mismatch` (200 monitor samples at each corner and at tt at 0 and 70 C) and `make substrate` (D1's junction current and the smallest sink that upsets the monitor).
 
-## Layout of the repository
+The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`. signoff judges every row at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+## Repository
 
 | Folder | Contents |
 |---|---|
-| `design/` | One hand-written subcircuit a block, and `komkick.spice` on top with the estimated wire loads |
-| `benches/` | ngspice decks, one a bench, and `parts/` with the PT model and the board around the IP |
-| `tools/` | The stress command, which tracks every terminal pair of every device |
-| `tests/` | pytest tests of our measurements, with inputs in `tests/cases/` |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | The design review and the design notes |
+| `design/` | One hand-written subcircuit a block, and `komkick.spice` with the core and the wrapper that adds D2's well PNP and the wiring that no drawn cell holds |
+| `layout/` | The Magic script that draws every cell, and the plot script |
+| `benches/` | ngspice decks, one a bench, and `parts/` with the PT model, the pads and the board around the IP |
+| `tools/` | The stress command, the loop-death count, and the searches behind the make targets |
+| `tests/` | pytest tests of our measurements, with inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | The sign-off configurations, the locked limits and the pending list |
+| `doc/` | The design review, the design notes, the recorded long runs in `results/` and the layout plots |
 
 The PT model takes its two modes from Camarda, Tartagni and Romani, "A -8 mV/+15 mV Double Polarity Piezoelectric Transformer-Based Step-up Oscillator for Energy Harvesting Applications", Table I. The reference follows Dini et al., "A Nanocurrent Power Management IC for Multiple Heterogeneous Energy Harvesting Sources", Section III-B.1.

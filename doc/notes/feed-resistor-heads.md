@@ -13,7 +13,7 @@ The extracted netlist of the 40 um feed puts 11.55 ohm between each port and the
 | Local interconnect and 666 mcon | under 0.1 ohm |
 | Sum | 3.8 ohm |
 
-So the drawing itself is near 56 ohm, and Magic adds about 8 ohm a head. To find where, we extracted a lone resistor with the same Magic commands that signoff uses for "rc", in scratch cells (build/w4/rtest, not kept):
+So the drawing itself is near 56 ohm, and Magic adds about 8 ohm a head. To find where, we extracted a lone resistor with the same Magic commands that signoff uses for "rc", in scratch cells (not kept):
 
 | Lone resistor, one head | Magic's head resistance |
 |---|---|
