@@ -120,7 +120,7 @@ def test_missing_raw_fails(tmp_path):
 
 def test_garbled_raw_fails():
     with pytest.raises(LoopError):
-        loop_deaths.read_raw(CASES / "loop_garbled.raw")
+        loop_deaths.read_raw(CASES / "loop_garbled_raw.txt")
 
 
 def test_truncated_binary_fails(tmp_path):
@@ -166,7 +166,7 @@ def test_command_with_missing_raw_fails(tmp_path):
 
 
 def test_command_with_garbled_raw_fails(tmp_path):
-    shutil.copy(CASES / "loop_garbled.raw", tmp_path / "loop.raw")
+    shutil.copy(CASES / "loop_garbled_raw.txt", tmp_path / "loop.raw")
     result = run_tool(["loop.raw"], tmp_path)
     assert result.returncode != 0
     assert "loop_deaths =" not in result.stdout

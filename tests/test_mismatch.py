@@ -9,13 +9,31 @@ CASES = mismatch.ROOT / "tests" / "cases"
 LIMITS = (0.8, 1.0, 0.8)
 
 
-def samples(name, count=3):
-    return mismatch.read_case(CASES / name, count)
+def unpack(name, folder):
+    """Lay out a case file as the run folders that signoff writes, one file a `== path` line."""
+    target = folder / "spec" / "monitor_trip"
+    path = None
+    for line in (CASES / f"{name}.txt").read_text().splitlines(keepends=True):
+        if line.startswith("== "):
+            path = target / line[3:].strip()
+            path.parent.mkdir(parents=True, exist_ok=True)
+            path.write_text("")
+        elif path is not None:
+            with open(path, "a") as file:
+                file.write(line)
+    return folder
+
+
+@pytest.fixture
+def samples(tmp_path):
+    def read(name, count=3):
+        return mismatch.read_case(unpack(name, tmp_path / name), count)
+    return read
 
 
 # reading the sample runs
 
-def test_known_statistics():
+def test_known_statistics(samples):
     summary = mismatch.summarize(samples("mismatch_known"), LIMITS)
     assert summary["samples"] == 3
     assert summary["never_rise"] == 0
@@ -31,19 +49,19 @@ def test_known_statistics():
 
 @pytest.mark.parametrize("order", [(1, 2, 3), (3, 2, 1), (2, 3, 1)])
 def test_least_and_greatest_in_any_order(tmp_path, order):
-    source = CASES / "mismatch_known" / "spec" / "monitor_trip"
-    target = tmp_path / "spec" / "monitor_trip"
+    source = unpack("mismatch_known", tmp_path / "known") / "spec" / "monitor_trip"
+    target = tmp_path / "ordered" / "spec" / "monitor_trip"
     for new, old in enumerate(order, start=1):
         shutil.copytree(source / f"tt_sample_{old}", target / f"tt_sample_{new}")
 
-    summary = mismatch.summarize(mismatch.read_case(tmp_path, 3), LIMITS)
+    summary = mismatch.summarize(mismatch.read_case(tmp_path / "ordered", 3), LIMITS)
     assert summary["rise"]["least"] == pytest.approx(0.90, abs=1e-9)
     assert summary["rise"]["greatest"] == pytest.approx(0.96, abs=1e-9)
     assert summary["fall"]["least"] == pytest.approx(0.85, abs=1e-9)
     assert summary["fall"]["greatest"] == pytest.approx(0.91, abs=1e-9)
 
 
-def test_en_never_rising_is_counted():
+def test_en_never_rising_is_counted(samples):
     read = samples("mismatch_never_rises")
     assert len(read) == 3
     assert read[1] == {"rise": None, "fall": None}
@@ -56,7 +74,7 @@ def test_en_never_rising_is_counted():
     assert summary["rise"]["greatest"] == pytest.approx(0.96, abs=1e-9)
 
 
-def test_trips_outside_the_limits_are_counted():
+def test_trips_outside_the_limits_are_counted(samples):
     # one falling trip below 0.8 V and one rising trip above 1.0 V
     summary = mismatch.summarize(samples("mismatch_low_fall"), LIMITS)
     assert summary["never_rise"] == 0
@@ -69,17 +87,17 @@ def test_trips_outside_the_limits_are_counted():
     ("mismatch_no_log", "tt_sample_2/run.log: missing"),
     ("mismatch_incomplete", "incomplete|not printed"),
 ])
-def test_bad_runs_fail(case, message):
+def test_bad_runs_fail(samples, case, message):
     with pytest.raises(MismatchError, match=message):
         samples(case)
 
 
-def test_samples_of_two_runs_fail():
+def test_samples_of_two_runs_fail(samples):
     with pytest.raises(MismatchError, match="samples of one run"):
         samples("mismatch_two_runs")
 
 
-def test_too_few_samples_fail():
+def test_too_few_samples_fail(samples):
     with pytest.raises(MismatchError, match="missing \\[4\\]"):
         samples("mismatch_known", 4)
 
@@ -100,7 +118,7 @@ def test_limits_without_the_falling_row_fail():
         mismatch.read_limits(CASES / "mismatch_limits_no_fall.toml")
 
 
-def test_table_names_command_commit_and_counts():
+def test_table_names_command_commit_and_counts(samples):
     good = mismatch.summarize(samples("mismatch_known"), LIMITS)
     bad = mismatch.summarize(samples("mismatch_never_rises"), LIMITS)
     text = mismatch.render([("tt", good), ("ff_hot", bad)], 3, "python3 tools/mismatch.py",
@@ -116,7 +134,7 @@ def test_table_names_command_commit_and_counts():
 def test_command_writes_table_and_fails_on_en_never_rising(tmp_path):
     for corner, temp in mismatch.CASES:
         case = "mismatch_never_rises" if corner == "ff_hot" else "mismatch_known"
-        shutil.copytree(CASES / case, tmp_path / mismatch.case_name(corner, temp))
+        unpack(case, tmp_path / mismatch.case_name(corner, temp))
     table = tmp_path / "table.md"
 
     code = mismatch.main(["--no-run", "--samples", "3", "--out", str(tmp_path),

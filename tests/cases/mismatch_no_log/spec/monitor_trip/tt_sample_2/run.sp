@@ -1,1 +1,0 @@
-* monitor_trip sample whose run left no log
