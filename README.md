@@ -95,7 +95,7 @@ D1's source on P goes 0.56 to 0.69 V below VSS every cycle, and its junction to 
 
 ## Using it
 
-`make layout` draws every cell into `build/layout/`, and `make layout-png` redraws the plots in `doc/`. `make charge` runs the +150 mV start-up at tt and prints its figures. `make test` runs the unit tests with pytest, prints the pending list, draws the layout and then runs `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what it needs and calls `make test`. A whole `.ci/run` took 31 min on 8 cores in a fresh clone with an empty HOME (177 min of CPU), 25 min of it in `signoff run signoff/komkick.toml`, where the two ramps on the extracted IP take 10 to 14 min each.
+`make layout` draws every cell into `build/layout/`, and `make layout-png` redraws the plots in `doc/`. `make charge` runs the +150 mV start-up at tt and prints its figures. `make test` runs the unit tests with pytest, prints the pending list, draws the layout and then runs `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what it needs and calls `make test`. A whole `.ci/run` took 24 min on 8 cores in a fresh clone with an empty HOME (142 min of CPU), most of it in `signoff run signoff/komkick.toml`, where the two ramps on the extracted IP take 10 to 14 min each. An earlier run on a machine busy with other work took 31 min.
 
 Longer runs are make targets that record their results in `doc/results/`, failures too: `make minstart` (smallest starting input, about an hour of CPU), `make mismatch` (200 monitor samples at each corner and at tt at 0 and 70 C) and `make substrate` (D1's junction current and the smallest sink that upsets the monitor).
 
