@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice_netlist import (  # noqa: E402
     GROUND, KIT_PREFIX, NetlistError, flatten, read_lines, parse_netlist, split_tokens)
+import loop_deaths  # noqa: E402
 from loop_deaths import LoopError, count_deaths, gate_mean  # noqa: E402
 
 STORE_NODE = "store"
@@ -187,63 +188,11 @@ class Waveforms:
 
 
 def read_raw(path):
-    """An ngspice ascii raw file holding one real transient plot."""
-    path = Path(path)
-    if not path.is_file():
-        raise StressError(f"waveform file not found: {path}")
-    lines = path.read_text().splitlines()
-    header = {}
-    index = 0
-    while index < len(lines):
-        text = lines[index]
-        index += 1
-        if text.startswith("Variables:"):
-            break
-        if text.startswith("Binary:"):
-            raise StressError(f"{path} is binary, an ascii raw file is needed")
-        key, _, value = text.partition(":")
-        header[key.strip().lower()] = value.strip()
-    else:
-        raise StressError(f"{path} has no variable list")
+    """An ngspice raw file holding one real transient plot."""
     try:
-        count = int(header["no. variables"])
-        points = int(header["no. points"])
-    except (KeyError, ValueError):
-        raise StressError(f"{path} lacks its variable or point count")
-    if header.get("flags", "").lower() != "real":
-        raise StressError(f"{path} is not a real-valued plot")
-
-    names = []
-    for number in range(count):
-        if index >= len(lines):
-            raise StressError(f"{path} ends inside its variable list")
-        fields = lines[index].split()
-        index += 1
-        if len(fields) < 3 or fields[0] != str(number):
-            raise StressError(f"{path}: bad variable line: {lines[index - 1]}")
-        names.append(fields[1].lower())
-    if index >= len(lines) or lines[index].strip() != "Values:":
-        raise StressError(f"{path} has no ascii value section")
-    if names[0] != "time":
-        raise StressError(f"{path} is not a transient: first variable is {names[0]}")
-
-    tokens = " ".join(lines[index + 1:]).split()
-    if len(tokens) != points * (count + 1):
-        raise StressError(
-            f"{path} holds {len(tokens)} values, {points} points of {count} need "
-            f"{points * (count + 1)}")
-    try:
-        table = np.array(tokens, dtype=float).reshape(points, count + 1)
-    except ValueError:
-        raise StressError(f"{path} holds a value that is not a number")
-    if not np.array_equal(table[:, 0], np.arange(points)):
-        raise StressError(f"{path} has points out of order")
-    if points < 2:
-        raise StressError(f"{path} holds {points} points")
-    values = {name: table[:, column + 1] for column, name in enumerate(names)}
-    time = values.pop("time")
-    if np.any(np.diff(time) < 0):
-        raise StressError(f"{path} has time running backwards")
+        time, values = loop_deaths.read_raw(path)
+    except LoopError as error:
+        raise StressError(str(error))
     return Waveforms(time, values)
 
 
