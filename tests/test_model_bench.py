@@ -1,0 +1,124 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import model_bench as bench  # noqa: E402
+
+FREQUENCY = 114e3
+
+
+def uneven_time(cycles, points=4000, seed=3):
+    """Time points at uneven steps, as a simulator writes them."""
+    steps = np.random.default_rng(seed).uniform(0.5, 1.5, points)
+    time = np.concatenate([[0], np.cumsum(steps)])
+    return time / time[-1] * cycles / FREQUENCY
+
+
+def test_phasor_reads_sine_and_cosine_apart():
+    time = uneven_time(4)
+    omega = 2 * math.pi * FREQUENCY
+    signal = 1.3 * np.sin(omega * time) - 0.4 * np.cos(omega * time) + 0.7
+    phasor = bench.cycle_phasor(time, signal, FREQUENCY, 1 / FREQUENCY)
+    assert phasor.real == pytest.approx(1.3, rel=1e-3)
+    assert phasor.imag == pytest.approx(-0.4, rel=1e-3)
+
+
+def test_phasor_of_the_third_harmonic():
+    time = uneven_time(4)
+    omega = 2 * math.pi * FREQUENCY
+    signal = 1.3 * np.sin(omega * time) + 0.1 * np.cos(3 * omega * time)
+    third = bench.cycle_phasor(time, signal, FREQUENCY, 1 / FREQUENCY, harmonic=3)
+    assert abs(third - 0.1j) < 1e-3
+
+
+def test_phasor_outside_the_waveform_fails():
+    time = uneven_time(2)
+    with pytest.raises(bench.BenchError):
+        bench.cycle_phasor(time, np.zeros_like(time), FREQUENCY, 1.5 / FREQUENCY)
+
+
+def test_cycle_integral_of_a_ramp_and_a_sine():
+    time = uneven_time(3)
+    omega = 2 * math.pi * FREQUENCY
+    period = 1 / FREQUENCY
+    assert bench.cycle_integral(time, np.full_like(time, 2e-6), FREQUENCY, period) == \
+        pytest.approx(2e-6 * period, rel=1e-9)
+    assert bench.cycle_integral(time, 3e-6 + np.sin(omega * time), FREQUENCY, period) == \
+        pytest.approx(3e-6 * period, rel=1e-3)
+
+
+def test_crossing_takes_the_rising_edge():
+    time = np.linspace(0, 4, 401)
+    signal = np.concatenate([np.linspace(1, 0, 101), np.linspace(0, 1, 300)])
+    assert bench.crossing(time, signal, 0.5) == pytest.approx(1 + 0.5 * 3, rel=1e-2)
+    assert bench.crossing(time, signal, 2.0) is None
+
+
+def test_dominant_pole_finds_the_growing_mode_beside_a_decaying_one():
+    time = np.linspace(0, 60e-6, 6001)
+    growing = 1e-4 * np.exp(1.3e5 * time) * np.sin(2 * math.pi * 129e3 * time)
+    decaying = 2e-3 * np.exp(-2e4 * time) * np.cos(2 * math.pi * 60e3 * time + 0.3)
+    rate, frequency = bench.dominant_pole(time, growing + decaying, 5e-6, 60e-6)
+    assert rate == pytest.approx(1.3e5, rel=0.01)
+    assert frequency == pytest.approx(129e3, rel=0.002)
+
+    decaying_only = 2e-3 * np.exp(-2e4 * time) * np.sin(2 * math.pi * 60e3 * time)
+    rate, frequency = bench.dominant_pole(time, decaying_only, 5e-6, 60e-6)
+    assert rate == pytest.approx(-2e4, rel=0.02)
+    assert frequency == pytest.approx(60e3, rel=0.002)
+
+
+def test_dominant_pole_needs_a_window():
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(bench.BenchError):
+        bench.dominant_pole(time, np.sin(time * 1e6), 0, 5e-6)
+
+
+def test_table_reads_named_columns(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(" frequency  real(ip)\n 1.0e4  2.5e-3\n 2.0e4  2.6e-3\n")
+    table = bench.read_table(path)
+    assert table["real(ip)"][1] == pytest.approx(2.6e-3)
+
+
+@pytest.mark.parametrize("text", [
+    " frequency  real(ip)\n 1.0e4  2.5e-3\n 2.0e4\n",
+    " frequency  real(ip)\n 1.0e4  2.5e-3\n 2.0e4  nan\n",
+    " frequency  real(ip)\n 1.0e4  2.5e-3\n 2.0e4  oops\n",
+    " frequency  real(ip)\n",
+])
+def test_garbled_table_fails(tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.read_table(path)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(bench.BenchError):
+        bench.read_table(tmp_path / "absent.txt")
+
+
+def test_compose_sets_parameters_and_inlines_parts(tmp_path):
+    (tmp_path / "parts").mkdir()
+    (tmp_path / "parts" / "load.spice").write_text("* a load\nrload out 0 1k\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* deck\n.include parts/load.spice\n.param vin=0.15 freq=114k\n.end\n")
+    text = bench.compose(deck, "/h.spice", "/c.spice", {"vin": -0.1}, root=tmp_path)
+    lines = text.splitlines()
+    assert lines[:3] == ["* deck", ".include /h.spice", ".include /c.spice"]
+    assert "rload out 0 1k" in lines
+    assert ".param vin=-0.1 freq=114k" in lines
+    with pytest.raises(bench.BenchError):
+        bench.compose(deck, "/h.spice", "/c.spice", {"vstep": 1}, root=tmp_path)
+
+
+def test_millivolt_names_keep_the_sign():
+    assert bench.millivolts(0.15) == "p150"
+    assert bench.millivolts(-0.1) == "m100"
