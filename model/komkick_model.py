@@ -249,6 +249,8 @@ class Drive:
     image: np.ndarray
     harmonic: np.ndarray
     harmonic_image: np.ndarray
+    gate_mean: np.ndarray
+    off_fraction: np.ndarray
 
     def at(self, amplitude):
         if amplitude < self.amplitude[0] or amplitude > self.amplitude[-1]:
@@ -386,6 +388,15 @@ class Balance:
             if abs(step[0]) < 0.1 and abs(step[1]) < 0.1:
                 return s
         return None
+
+    def energy(self, amplitude, store, frequency):
+        """Energy that the switch puts into the PT a cycle, (1/2) |V_PRI|^2 Re(Y_in) / f."""
+        _, y_doubler = self.doubler.at(amplitude, store)
+        s = 2j * np.pi * frequency
+        load = s * self.sec_capacitance + y_doubler
+        pri = amplitude / self.transformer.gain(s, load)
+        inward = self.transformer.input_admittance(s, load)
+        return float(0.5 * abs(pri) ** 2 * inward.real / frequency)
 
     def swing(self, amplitude, store, frequency):
         """Half SEC's peak to peak with its third harmonic, which sets the doubler's charge."""
@@ -567,7 +578,9 @@ class Parameters:
                   check(array(drive, "image_s", None, True), count, "image_s"),
                   check(array(drive, "harmonic_s", None, True), count, "harmonic_s"),
                   check(array(drive, "harmonic_image_s", None, True), count,
-                        "harmonic_image_s")),
+                        "harmonic_image_s"),
+                  check(array(drive, "gate_mean_v"), count, "gate_mean_v"),
+                  check(array(drive, "off_fraction"), count, "off_fraction")),
             Doubler(number(doubler, "frequency_hz"), sec, store,
                     check(array(doubler, "charge_c"), grid, "charge_c"),
                     check(array(doubler, "admittance_s", None, True), grid, "admittance_s"),
@@ -597,6 +610,9 @@ class Prediction:
     t09: float
     t_enable: float
     charge_a35_s12: float
+    energy: float
+    gate_mean: float
+    off_fraction: float
     course: np.ndarray
 
 
@@ -623,6 +639,12 @@ def predict(parameters, transformer=Transformer(), target=0.9):
     t_enable, _ = run(parameters.loads.trip)
     at_point, _ = doubler.at(1.75, 1.2)
     settled = course[np.searchsorted(course[:, 1], 0.45)] if course[-1, 1] > 0.45 else course[-1]
+
+    # the drive at the end of the charge, STORE near 0.9 V
+    _, store, amplitude, frequency, _ = course[-1]
+    drive = parameters.drive
     return Prediction(mode_hz, growth, seed, settled[3], settled[2],
                       parameters.step_time + t09, parameters.step_time + t_enable,
-                      at_point, course)
+                      at_point, balance.energy(amplitude, store, frequency),
+                      float(np.interp(amplitude, drive.amplitude, drive.gate_mean)),
+                      float(np.interp(amplitude, drive.amplitude, drive.off_fraction)), course)

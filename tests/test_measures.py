@@ -135,11 +135,11 @@ def test_drive_known_start_up(tmp_path):
     assert found["t_enable_ms"] == pytest.approx(6.68421, rel=1e-3)
     assert found["store_at_enable_v"] == pytest.approx(1.368421, rel=1e-3)
 
-    # 0.25 * 0.6 V * 3 mA + 0.75 * 0.2 V * 1 mA
-    assert found["pt_power"] == pytest.approx(600e-6, rel=1e-2)
-    assert found["pt_power_uw"] == pytest.approx(600, rel=1e-2)
+    # 0.25 * 0.6 V * 3 mA + 0.55 * 0.2 V * 1 mA - 0.2 * 5 mV * 1 mA
+    assert found["pt_power"] == pytest.approx(559e-6, rel=1e-2)
+    assert found["pt_power_uw"] == pytest.approx(559, rel=1e-2)
     assert found["gate_mean_v"] == pytest.approx(-0.12, abs=2e-3)
-    assert found["off_fraction"] == pytest.approx(0.4, abs=0.01)
+    assert found["off_fraction"] == pytest.approx(0.5, abs=0.01)
 
 
 def test_enable_needs_0v2(tmp_path):

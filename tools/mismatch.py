@@ -121,8 +121,9 @@ def render(summaries, samples, command, commit, limits):
     lines = [
         "# Monitor trip points over mismatch",
         "",
-        f"Each row is {samples} mismatch samples of the monitor_trip testbench on the schematic "
-        "(transistors with junction areas, no extracted layout), run through signoff so that "
+        f"Each row is {samples} mismatch samples of the monitor_trip testbench on the drawn "
+        "reference and monitor (their layouts, extracted with capacitance, as "
+        "signoff/komkick.toml lists them), run through signoff so that "
         "every sample uses signoff's own mismatch draw. The specification holds every rising "
         f"trip within {rise_low} to {rise_high} V and every falling trip at or above {fall_low} V.",
         "",

@@ -30,6 +30,7 @@ DOUBLER_STORE = (0.0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2)
 KICK_LINEAR = 0.05
 HARMONIC = 0.08
 LOWEST = 0.005
+OFF_CONDUCTANCE = 1e-3
 TROUBLE = re.compile(r"error|abort|singular|timestep too small|too many iterations", re.I)
 
 
@@ -208,7 +209,11 @@ class Runner:
         copies = "abcde"
         need(values, ["v(sec)"] + [f"v(x{c}.pri)" for c in copies]
              + [f"i(v.x{c}.vpt)" for c in copies], folder / "drive.raw")
-        table = {key: [] for key in ("amplitude", "drive", "output", "image", "third", "image3")}
+        table = {key: [] for key in ("amplitude", "drive", "output", "image", "third", "image3",
+                                     "gate", "off")}
+        need(values, ["v(ga)", "i(v.xa.vteg)"], folder / "drive.raw")
+        switch = -values["i(v.xa.vteg)"] - values["i(v.xa.vpt)"]
+        off = (np.abs(switch) < OFF_CONDUCTANCE * np.abs(values["v(xa.pri)"])).astype(float)
         cycles = int(ramp * frequency) - 1
         for cycle in range(cycles // 20, cycles):
             start = cycle / frequency
@@ -219,12 +224,15 @@ class Runner:
             known = model.solve_drive(abs(sec), sec, pri[:3], current[:3])
             third = [HARMONIC * sec, HARMONIC * sec * 1j]
             harmonic = model.solve_harmonic(known, sec, pri[3:], third, current[3:])
-            for key, value in zip(table, (abs(sec), *known, *harmonic)):
+            gate = cycle_integral(time, values["v(ga)"], frequency, start) * frequency
+            share = cycle_integral(time, off, frequency, start) * frequency
+            for key, value in zip(table, (abs(sec), *known, *harmonic, gate, share)):
                 table[key].append(value)
         return {"frequency_hz": frequency, "amplitude_v": table["amplitude"],
                 "drive_s": model.pairs(table["drive"]), "output_s": model.pairs(table["output"]),
                 "image_s": model.pairs(table["image"]), "harmonic_s": model.pairs(table["third"]),
-                "harmonic_image_s": model.pairs(table["image3"])}
+                "harmonic_image_s": model.pairs(table["image3"]),
+                "gate_mean_v": table["gate"], "off_fraction": table["off"]}
 
     def doubler(self, frequency, top=2.6, ramp=2e-3):
         folder, _ = self.run("doubler.sp", "doubler", {"freq": frequency, "amax": top,
@@ -376,6 +384,9 @@ def report(runner, jobs):
     print(f"seed_p150_model_v = {prediction.seed:.6g}")
     print(f"sec_amplitude_model_v = {prediction.amplitude:.6g}")
     print(f"osc_p150_model_khz = {prediction.frequency / 1e3:.6g}")
+    print(f"pt_energy_model_pj = {prediction.energy * 1e12:.6g}")
+    print(f"gate_mean_model_v = {prediction.gate_mean:.6g}")
+    print(f"off_fraction_model = {prediction.off_fraction:.6g}")
     for name, value in (("vmin_pos_model_mv", low_p.result()),
                         ("vmin_neg_model_mv", low_m.result())):
         if value is None:

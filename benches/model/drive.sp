@@ -44,8 +44,8 @@ xe sece prsd ge 0 stage
 
 .control
 set num_threads=1
-save v(sec) v(xa.pri) v(xb.pri) v(xc.pri) v(xd.pri) v(xe.pri) i(v.xa.vpt) i(v.xb.vpt) i(v.xc.vpt) i(v.xd.vpt) i(v.xe.vpt) v(ga)
+save v(sec) v(xa.pri) v(xb.pri) v(xc.pri) v(xd.pri) v(xe.pri) i(v.xa.vpt) i(v.xb.vpt) i(v.xc.vpt) i(v.xd.vpt) i(v.xe.vpt) v(ga) i(v.xa.vteg)
 run
-write drive.raw v(sec) v(xa.pri) v(xb.pri) v(xc.pri) v(xd.pri) v(xe.pri) i(v.xa.vpt) i(v.xb.vpt) i(v.xc.vpt) i(v.xd.vpt) i(v.xe.vpt) v(ga)
+write drive.raw v(sec) v(xa.pri) v(xb.pri) v(xc.pri) v(xd.pri) v(xe.pri) i(v.xa.vpt) i(v.xb.vpt) i(v.xc.vpt) i(v.xd.vpt) i(v.xe.vpt) v(ga) i(v.xa.vteg)
 .endc
 .end

@@ -2,8 +2,10 @@
 
 .include benches/parts/enable_meas.spice
 
-* switch off below 5 % of the feed current with the switch fully on (10 + 48 ohm)
-boff off 0 v = abs(-i(vteg) - i(vpt)) < 0.05*abs({vstep})/58 ? 1 : 0
+* switch off below 1 mS, a twentieth of its conductance with the gate at rest
+* A conductance and not a current, so that a current ringing through zero in a
+* switch that is on does not read as off.
+boff off 0 v = abs(-i(vteg) - i(vpt)) < 1m*abs(v(pri)) ? 1 : 0
 
 * PT drive power, a node so that a deck run from .control can save it
 bpower power 0 v = v(pri)*i(vpt)

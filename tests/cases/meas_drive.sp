@@ -6,14 +6,16 @@ vstore store 0 pwl(0 0 1m 0 5m 1.2 8m 1.5)
 * EN 1 V/ms from 6 ms, above half of STORE from 6.684 ms
 ven en 0 pwl(0 0 6m 0 8m 2.0)
 
-* PT drive from 7 ms, 25 % at 0.6 V and 3 mA, 75 % at -0.2 V and -1 mA
-vpri pri 0 pwl(0 0 7m 0 7.001m 0.6 7.25m 0.6 7.251m -0.2 8m -0.2)
+* PT drive from 7 ms, 25 % at 0.6 V and 3 mA, 55 % at -0.2 V and -1 mA,
+* 20 % at 5 mV and -1 mA
+vpri pri 0 pwl(0 0 7m 0 7.001m 0.6 7.25m 0.6 7.251m -0.2 7.8m -0.2 7.801m 5m 8m 5m)
 vpt pri prib 0
 ipt prib 0 pwl(0 0 7m 0 7.001m 3m 7.25m 3m 7.251m -1m 8m -1m)
 
 * The generator feeds the PT plus iswitch, so the switch carries iswitch.
-* Off is below 129 uA (5 % of 0.15 V / 58 ohm). The switch is on until 7 ms
-* and off for 40 % of the last millisecond.
+* Off is below 1 mS. The switch is on until 7 ms, off from 7.3 to 7.8 ms
+* (60 and 160 uA at 0.2 V), and on again from 7.8 ms (60 uA at 5 mV), so
+* off for 50 % of the last millisecond.
 .param vstep=0.15
 vteg teg 0 0
 ifeed teg 0 pwl(0 0 7m 0 7.001m 3m 7.25m 3m 7.251m -1m 8m -1m)
