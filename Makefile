@@ -62,6 +62,11 @@ minstart: check
 mismatch: check
 	$(PYTHON) tools/mismatch.py --samples 200
 
+# the model beside the transistors over input and corner, recorded in doc/results
+.PHONY: sweep
+sweep: check layout
+	$(PYTHON) tools/sweep.py --jobs 6
+
 # D1's substrate current beside the least sink that upsets the monitor, recorded in doc/results
 .PHONY: substrate
 substrate: check
@@ -78,3 +83,23 @@ substrate: check
 	  done; echo '```'; } > build/substrate.md
 	mv build/substrate.md doc/results/substrate.md
 	cat doc/results/substrate.md
+
+# crossed corners of tools/crossed_corners.toml, run once outside CI and recorded in doc/results
+CROSSED_OUT ?= build/crossed
+
+.PHONY: crossed
+crossed: check
+	$(PYTHON) tools/crossed.py --out $(CROSSED_OUT) --signoff $(SIGNOFF)
+
+# datasheet curves: start-up on the extracted leaves at every corner, 200 monitor
+# samples at tt and the monitor's current against STORE, plotted into doc/datasheet
+DATASHEET_RUNS ?= build/datasheet
+.PHONY: datasheet
+datasheet: check
+	@for cell in kk_switch kk_gatebias kk_doubler kk_clamp kk_iref kk_monitor; do \
+	  test build/layout/$$cell.gds -nt layout/komkick.tcl || { echo "build/layout/$$cell.gds is missing or older than layout/komkick.tcl, run make layout first"; exit 1; }; \
+	done
+	$(SIGNOFF) sim signoff/komkick.toml charge_p100 charge_m100 charge_p150 --corner tt,ss_cold,ff_hot --out $(DATASHEET_RUNS)/charge -j 2
+	$(SIGNOFF) sim signoff/komkick.toml monitor_trip --corner tt --samples 200 --out $(DATASHEET_RUNS)/trip -j 2
+	$(SIGNOFF) sim tools/datasheet.toml iq_store --corner tt,ss_cold,ff_hot --out $(DATASHEET_RUNS)/iq -j 2
+	$(PYTHON) tools/datasheet.py --runs $(DATASHEET_RUNS) --out doc/datasheet

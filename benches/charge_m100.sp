@@ -12,7 +12,7 @@ rteg teg vin 10
 xkk vin pri sec store en 0 komkick
 xbrd vin pri sec store en 0 board
 
-.save v(store) v(sec) v(xkk.g)
+.save v(store) v(en) v(sec) v(xkk.g)
 * G is held only by pseudo-resistors, so at the default reltol the solver's
 * charge error alone moves its mean by up to 0.25 V a millisecond.
 .option reltol=1e-4
