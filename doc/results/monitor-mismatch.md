@@ -1,17 +1,17 @@
 # Monitor trip points over mismatch
 
-Each row is 200 mismatch samples of the monitor_trip testbench on the schematic (transistors with junction areas, no extracted layout), run through signoff so that every sample uses signoff's own mismatch draw. The specification holds every rising trip within 0.8 to 1.0 V and every falling trip at or above 0.8 V.
+Each row is 200 mismatch samples of the monitor_trip testbench on the drawn reference and monitor (their layouts, extracted with capacitance, as signoff/komkick.toml lists them), run through signoff so that every sample uses signoff's own mismatch draw. The specification holds every rising trip within 0.8 to 1.0 V and every falling trip at or above 0.8 V.
 
-Command: `python3 tools/mismatch.py --samples 200 --out build/w1/mismatch`
+Command: `python3 tools/mismatch.py --samples 200 --out build/mismatch -j 3`
 
-Commit: f5ad54e with uncommitted changes in design, benches or signoff
+Commit: bba8320
 
 | Run | Rising mean (V) | Rising sigma (mV) | Rising least (V) | Rising greatest (V) | Falling mean (V) | Falling sigma (mV) | Falling least (V) | Falling greatest (V) | EN never rises | Outside the limits |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.911 | 6.8 | 0.893 | 0.933 | 0.861 | 8.7 | 0.839 | 0.886 | 0 | 0 |
-| ss_cold | 0.917 | 6.6 | 0.898 | 0.938 | 0.855 | 10.0 | 0.830 | 0.883 | 0 | 0 |
-| ff_hot | 0.956 | 9.5 | 0.936 | 0.989 | 0.918 | 9.7 | 0.898 | 0.952 | 0 | 0 |
-| tt at 0 C | 0.892 | 6.7 | 0.873 | 0.912 | 0.836 | 9.5 | 0.812 | 0.863 | 0 | 0 |
-| tt at 70 C | 0.950 | 6.7 | 0.931 | 0.971 | 0.905 | 7.7 | 0.884 | 0.929 | 0 | 0 |
+| tt | 0.919 | 7.3 | 0.902 | 0.937 | 0.851 | 10.0 | 0.826 | 0.877 | 0 | 0 |
+| ss_cold | 0.927 | 6.9 | 0.911 | 0.943 | 0.841 | 11.9 | 0.810 | 0.872 | 0 | 0 |
+| ff_hot | 0.959 | 9.9 | 0.935 | 0.994 | 0.913 | 10.4 | 0.887 | 0.949 | 0 | 0 |
+| tt at 0 C | 0.900 | 7.1 | 0.884 | 0.918 | 0.824 | 11.1 | 0.795 | 0.852 | 0 | 3 |
+| tt at 70 C | 0.956 | 7.2 | 0.939 | 0.975 | 0.897 | 8.6 | 0.878 | 0.922 | 0 | 0 |
 
 A sample in which EN never rises has no trip points, so it is counted in its own column and as outside the limits, and is left out of the statistics.
