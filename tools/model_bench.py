@@ -179,14 +179,19 @@ def dominant_pole(time, signal, start, stop, step=0.5e-6, order=8):
 
 # block runs
 class Runner:
-    def __init__(self, header, netlist, folder, ngspice="ngspice"):
+    def __init__(self, header, netlist, folder, ngspice="ngspice", reuse=False):
         self.header, self.netlist, self.folder = header, netlist, Path(folder)
-        self.ngspice = ngspice
+        self.ngspice, self.reuse = ngspice, reuse
 
     def run(self, deck, name, parameters=None):
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         text = compose(DECKS / deck, self.header, self.netlist, parameters)
+
+        # an earlier run of the same deck, for a sweep taken again
+        log = folder / f"{name}.log"
+        if self.reuse and log.is_file() and (folder / f"{name}.sp").read_text() == text:
+            return folder, log.read_text()
         output = simulate(text, folder, name, self.ngspice)
         return folder, output
 

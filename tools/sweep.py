@@ -24,28 +24,33 @@ class SweepError(Exception):
     pass
 
 
-def signoff(arguments, log):
+def signoff(arguments, log, reuse=False):
+    """signoff sim's output, or that of an earlier run in the same log when reusing.
+
+    A missed row makes signoff exit non-zero, so a run is judged by the figures it printed.
+    """
+    log = Path(log)
+    if reuse and log.is_file():
+        return log.read_text()
     result = subprocess.run(["signoff", "sim", CONFIG, *arguments], cwd=ROOT,
                             capture_output=True, text=True)
-    Path(log).write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SweepError(f"signoff sim {' '.join(arguments)} exited with {result.returncode}")
+    log.write_text(result.stdout + result.stderr)
     return result.stdout
 
 
 def figures(output, bench_name, corner):
     """The `name=value` figures of one bench line that signoff sim prints."""
     line = next((line for line in output.splitlines()
-                 if line.startswith(f"{bench_name} {corner}:")), None)
+                 if re.match(rf"{bench_name} {corner}( \S+)?: \w+=", line)), None)
     if line is None:
         raise SweepError(f"no figures of {bench_name} at {corner}")
     return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
 
 
-def model_bench(corner, out):
+def model_bench(corner, out, reuse=False):
     """The CI model bench at the corner: its figures, and the header and cells it used."""
     output = signoff(["model", "--corner", corner, "--out", str(out), "-j", "1"],
-                     out.with_suffix(".log"))
+                     out.with_suffix(".log"), reuse)
     folder = out / "spec" / "model" / corner
     for name in ("header.spice", "cells.spice"):
         if not (folder / name).is_file():
@@ -53,9 +58,9 @@ def model_bench(corner, out):
     return figures(output, "model", corner), folder
 
 
-def model_at(folder, out, input_v):
+def model_at(folder, out, input_v, reuse=False):
     """Model t09 and t_enable at one input from block runs at that input, or the reason for none."""
-    runner = bench.Runner(folder / "header.spice", folder / "cells.spice", out)
+    runner = bench.Runner(folder / "header.spice", folder / "cells.spice", out, reuse=reuse)
     stage = runner.stage(input_v)
     try:
         growth = bench.growth_of(stage)
@@ -74,13 +79,12 @@ def model_at(folder, out, input_v):
     return prediction.t09, prediction.t_enable, ""
 
 
-def transistors_at(corner, out, input_v):
+def transistors_at(corner, out, input_v, reuse=False):
     output = signoff(["charge_p150", "--corner", corner, "--at", f"vstep={input_v}",
-                      "--out", str(out), "-j", "1"], out.with_suffix(".log"))
-    line = next((line for line in output.splitlines() if line.startswith("charge_p150 ")), "")
-    values = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", line))
-    return (float(values["t_store_0v9_ms"]) * 1e-3 if "t_store_0v9_ms" in values else None,
-            float(values["t_enable_ms"]) * 1e-3 if "t_enable_ms" in values else None)
+                      "--out", str(out), "-j", "1"], out.with_suffix(".log"), reuse)
+    values = figures(output, "charge_p150", corner)
+    return (values["t_store_0v9_ms"] * 1e-3 if "t_store_0v9_ms" in values else None,
+            values["t_enable_ms"] * 1e-3 if "t_enable_ms" in values else None)
 
 
 def cell(value):
@@ -92,26 +96,42 @@ def main(argv=None):
     parser.add_argument("--out", default="build/sweep")
     parser.add_argument("--jobs", type=int, default=6)
     parser.add_argument("--record", default="doc/results/sweep.md")
+    parser.add_argument("--reuse", action="store_true",
+                        help="take the runs that an earlier sweep left in --out")
     arguments = parser.parse_args(argv)
     out = (ROOT / arguments.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                            capture_output=True, text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "design", "benches", "model",
-                            "tools", "signoff", "layout"], cwd=ROOT).returncode != 0
+    reuse = arguments.reuse
+
+    # the commit of the runs, kept beside them for a later --reuse
+    stamp = out / "commit.txt"
+    if reuse:
+        if not stamp.is_file():
+            print(f"sweep: {stamp} is missing, so the runs there can't be reused", file=sys.stderr)
+            return 1
+        commit = stamp.read_text().strip()
+    else:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                                capture_output=True, text=True).stdout.strip() or "unknown"
+        dirty = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", "design", "benches",
+                                "model", "tools", "signoff", "layout"], cwd=ROOT).returncode != 0
+        commit += " with uncommitted changes" if dirty else ""
+        stamp.write_text(commit + "\n")
     try:
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-            benches = {corner: pool.submit(model_bench, corner, out / f"model_{corner}")
+            benches = {corner: pool.submit(model_bench, corner, out / f"model_{corner}", reuse)
                        for corner in CORNERS}
             transistors = {(corner, v): pool.submit(transistors_at, corner,
-                                                    out / f"charge_{corner}_{bench.millivolts(v)}", v)
+                                                    out / f"charge_{corner}_{bench.millivolts(v)}",
+                                                    v, reuse)
                            for corner in CORNERS for v in INPUTS}
             models = {}
             for corner in CORNERS:
                 _, folder = benches[corner].result()
                 for v in INPUTS:
                     models[corner, v] = pool.submit(model_at, folder,
-                                                    out / f"sweep_{corner}_{bench.millivolts(v)}", v)
+                                                    out / f"sweep_{corner}_{bench.millivolts(v)}",
+                                                    v, reuse)
             rows = {key: (models[key].result(), transistors[key].result()) for key in models}
             summary = {corner: benches[corner].result()[0] for corner in CORNERS}
     except (SweepError, bench.BenchError, model.ModelError) as error:
@@ -119,8 +139,9 @@ def main(argv=None):
         return 1
 
     lines = ["# Time to 0.9 V and to enable against input", "",
-             f"Written by `make sweep` (tools/sweep.py) at commit {commit}"
-             f"{' with uncommitted changes' if dirty else ''}. The model column comes from "
+             f"Written by `make sweep` (tools/sweep.py) from runs at commit {commit}"
+             f"{', taken again from an earlier sweep by --reuse' if reuse else ''}. "
+             "The model column comes from "
              "`model/komkick_model.py` fitted to block runs at each input and corner "
              "(tools/model_bench.py's runs on the extracted leaves); the transistor column from "
              "`signoff sim signoff/komkick.toml charge_p150 --corner C --at vstep=V`, the whole IP "
