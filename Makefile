@@ -67,6 +67,26 @@ mismatch: check
 sweep: check layout
 	$(PYTHON) tools/sweep.py --jobs 6
 
+# the +150 mV start-up on the whole core extracted with resistance, about 80 min of one
+# core, recorded in doc/results; core-rc-record writes the record from the last run
+CORE_RC_OUT = build/core_rc
+.PHONY: core-rc core-rc-record
+core-rc: check layout
+	@mkdir -p build
+	@git rev-parse --short HEAD > $(CORE_RC_OUT).commit
+	@git diff --quiet HEAD -- design benches layout tools/core_rc.toml || echo "with uncommitted changes" >> $(CORE_RC_OUT).commit
+	-$(SIGNOFF) sim tools/core_rc.toml charge_p150 --corner tt --out $(CORE_RC_OUT) -j 1 > $(CORE_RC_OUT).log 2>&1
+	$(MAKE) core-rc-record
+
+core-rc-record:
+	@test -f $(CORE_RC_OUT).commit && test -f $(CORE_RC_OUT).log || { echo "no run in $(CORE_RC_OUT), make core-rc first"; exit 1; }
+	@grep -q "^charge_p150 tt: .*t_enable_ms=" $(CORE_RC_OUT).log || { cat $(CORE_RC_OUT).log; echo "the run printed no enable time"; exit 1; }
+	@mkdir -p doc/results
+	@{ echo "# Whole core extracted with resistance"; echo; \
+	  echo "Written by \`make core-rc-record\`, which \`make core-rc\` calls after its run, from a run at commit $$(tr '\n' ' ' < $(CORE_RC_OUT).commit | sed 's/ *$$//'). The run is \`signoff sim tools/core_rc.toml charge_p150 --corner tt\`: the +150 mV start-up on komkick_core extracted by Magic with resistance and capacitance, its wiring and R_feed's contact heads included, wrapped by \`komkick\` with D2's well PNP. It is too long for CI, and only tt was run. The row is the enable time of \`signoff/komkick_core.toml\`, at most 8 ms."; \
+	  echo; echo '```'; grep -E "^(charge_p150 tt:|row )" $(CORE_RC_OUT).log; echo '```'; } > doc/results/core-rc.md
+	@cat doc/results/core-rc.md
+
 # D1's substrate current beside the least sink that upsets the monitor, recorded in doc/results
 .PHONY: substrate
 substrate: check
