@@ -38,7 +38,7 @@ Figures are from ``signoff run signoff/komkick.toml`` on the schematic, with blo
      - D2 with its body on VSS drops 1.1 to 1.35 V, and STORE cannot pass about 1.6 V.
      - serious
      - D2 in an isolated p-well with its body on P, deep n-well on STORE, C_pump 25 pF.
-     - doubler_q at 3 V peak to peak into 1.2 V gives 18.1, 17.4 and 18.6 pC a cycle at tt, ss_cold and ff_hot (4 V: 41.8, 44.5, 38.1 pC). charge_p150 and the stress rows are met at every corner.
+     - doubler_q at 3 V peak to peak into 1.2 V gives 18.1, 17.4 and 18.6 pC a cycle at tt, ss_cold and ff_hot (4 V: 41.8, 44.5, 38.1 pC). charge_p150 and the stress rows are met at every corner. The planted fault d2_body_vss (W5) is the review's case.
    * - R4
      - With the reference off, leakage tips EN high at STORE of 0.2 to 0.6 V.
      - serious
@@ -57,8 +57,8 @@ Figures are from ``signoff run signoff/komkick.toml`` on the schematic, with blo
    * - R7
      - A model that takes the amplitude from the unloaded loop is off by 80%.
      - serious
-     - The model solves the amplitude per STORE step from doubler_q.
-     - Not built yet. model_agreement stands in the pending list.
+     - The model solves the amplitude from describing functions of the stage and the doubler, run at the corner, in harmonic balance with the PT (note on the model's amplitude).
+     - model_agreement: the model's time to 0.9 V at +150 mV is 3.9, 3.5 and 3.4 % from the transistors' at tt, ss_cold and ff_hot (model bench, extracted leaves).
    * - R8
      - A three-device clamp cannot close its window.
      - minor
@@ -88,12 +88,12 @@ Figures are from ``signoff run signoff/komkick.toml`` on the schematic, with blo
      - An n+ diffusion below VSS injects into the substrate, which SPICE does not model.
      - minor
      - Guard rings around D1 and the switch in the layout.
-     - Not covered yet. The layout is not drawn.
+     - Read in the drawn core: p+ and n-well collector rings on VSS around D1 and the switch, the STORE blocks 390 um and more away (README, Layout). No simulation covers it, as E5 says.
    * - R14
      - The plan's PT gains were unloaded.
      - minor
      - Left to the model and the benches.
-     - pt_ring with 17 pF on SEC: 55.2 and 106.2 kHz, decay 5.59 and 0.39 ms.
+     - pt_ring with 17 pF on SEC: 55.2 and 106.2 kHz, decay 5.59 and 0.39 ms. The model loads the PT with the doubler's describing function, and its PT gain and input admittance match the transistors' within 1 to 3 % at STORE of 0.43 V (note on the model's amplitude).
    * - S1
      - D2's p-well on P and deep n-well on STORE form a vertical PNP to the substrate, which the NMOS model lacks.
      - serious
@@ -133,7 +133,7 @@ Figures are from ``signoff run signoff/komkick.toml`` on the schematic, with blo
 Review of the first build
 -------------------------
 
-The first build was then read as a designer reads it, netlists and waveforms at every corner, with runs beyond its benches. Its findings are E1 to E9. A review of the work that followed added W1 to W5, and the faults that this round met only in simulation or in the checks are D6 to D11. Figures marked extracted come from ``signoff run signoff/komkick.toml``, whose leaves are the drawn cells, and the others from ``signoff sim`` on the schematic, as each row says.
+The first build was then read as a designer reads it, netlists and waveforms at every corner, with runs beyond its benches. Its findings are E1 to E9. A review of the work that followed added W1 to W5, and the faults that this round met only in simulation or in the checks are D6 to D11. The crossed corners, the model and the planted faults added D12 to D16. Figures marked extracted come from ``signoff run signoff/komkick.toml``, whose leaves are the drawn cells, and the others from ``signoff sim`` on the schematic, as each row says.
 
 .. list-table::
    :header-rows: 1
@@ -207,13 +207,13 @@ The first build was then read as a designer reads it, netlists and waveforms at 
    * - W4
      - The model had no run for the drive.
      - serious
-     - To come with the model.
-     - Not built yet. model_agreement stands in the pending list.
+     - A drive run in the model bench: the switch, the gate bias, R_feed, the generator and the pads, SEC driven by a ramped sine at the mode's frequency and PRI through the PT's primary phases, five copies for the describing function.
+     - The model prints the energy it puts into the PT a cycle, G's mean and the off fraction at its amplitude with STORE at 0.9 V: 70.9 pJ, -0.25 V and 0.50 at tt (model bench, extracted leaves).
    * - W5
      - D2 tied to VSS slows the charge to 0.9 V by only 1.3 to 2 times, which no 8 ms row catches.
      - serious
      - kk_doubler's own row holds the charge a cycle at 3.5 V peak to peak into 1.2 V, where D2 with its body on VSS gives 18.9 to 23.2 pC against the 27 pC bound.
-     - doubler_charge in the kk_doubler configuration: 30.8, 31.8 and 28.5 pC extracted. The fault itself is not built yet and stands in the pending list.
+     - doubler_charge in the kk_doubler configuration: 30.8, 31.8 and 28.5 pC extracted. The fault d2_body_vss in that configuration gives 21.8, 19.5 and 24.3 pC at tt, ss_cold and ff_hot, and its entry on the model's own charge a cycle (model_doubler_charge in signoff/komkick.toml) gives 21.4 pC at tt, where the model's t09 moves from 2.52 to 3.18 ms beside the transistors' 2.62 to 3.05 ms.
    * - D6
      - Most of G's drift at small swing was the solver's charge error, and the loop's death on a ramp changed with a 0 V source on G.
      - serious
@@ -237,10 +237,35 @@ The first build was then read as a designer reads it, netlists and waveforms at 
    * - D10
      - The core extracted with resistance held 9,104 resistors, and its 8 ms run hit signoff's 30-minute time-out.
      - minor
-     - The core is extracted with capacitance only. kk_switch keeps resistance extraction.
-     - Note on resistance extraction of the core.
+     - The core is extracted with capacitance only in CI. kk_switch keeps resistance extraction.
+     - Note on resistance extraction of the core. The core with resistance runs outside CI (``make core-rc``): EN after 3.04 ms at tt, against 2.94 ms with capacitance only (doc/results/core-rc.md).
    * - D11
      - On the schematic at ss_cold, a node inside the reference's series triode stack (tri2) jumps to 2.2 V while STORE is at 0.47 V, so stress_p200 reads 2.19 V on a 1.8 V device.
      - minor
      - None in the circuit. No physical path lifts a node of an NMOS stack above STORE, and tighter abstol or a shunt on every node did not remove it, so we take it as the solver's on a node that only femtoamps define. With the extracted reference the same run reads 1.50 V.
      - rating_1v8_p200 on the extracted leaves at every corner. Note on the reference stack node.
+   * - D12
+     - At fs and 70 C the lvt PMOS mirror leaves saturation and the kick devices leak, so the reference runs at 10.1 nA, the rising trip is 1.059 V and the monitor draws 43.1 nA. At sf and 0 C the falling trip is 0.787 V (extracted).
+     - serious
+     - None yet. Narrow PMOS units, a hold-off that needs the reference running and a sense threshold that spreads less were tried on schematic copies (note on the monitor at the skewed corners). Listed in the pending list.
+     - ``make crossed`` (doc/results/crossed-corners.md).
+   * - D13
+     - The doubler gives 21.7 pC at fs and 70 C, because the well PNP takes 13 pC a cycle and the drawn D2 has half the schematic's STORE junction.
+     - minor
+     - None yet. Listed in the pending list, with the mend in the note on the doubler at the skewed corners.
+     - ``make crossed``, and charge_p150 at fs_hot still meets its rows (EN at 5.73 ms).
+   * - D14
+     - The clamp holds STORE at 1.714 V with 15 uA at fs and 0 C.
+     - minor
+     - None yet. Listed in the pending list, with the mend in the note on the clamp at the skewed corners.
+     - ``make crossed``, and stress_p200 at fs_cold peaks at 1.521 V.
+   * - D15
+     - The model's first cut, linear in V_PRI and with a pure sine on the doubler, was 9.6, 10.6 and 7.8 % fast at tt, ss_cold and ff_hot.
+     - minor
+     - The switch's image term, SEC's third harmonic from the doubler's pulses, the doubler's charge read at SEC's swing, and an envelope that grows at the linearised loop's rate (note on the model's amplitude).
+     - model_agreement at every corner.
+   * - D16
+     - The monitor's sense stack tapped one rung low (tap_d) moves the trips by 20 mV at most and halves the hysteresis at ff_hot, to 29 mV, and no row caught it.
+     - minor
+     - monitor_hysteresis, a row of our own: at least 30 mV at every corner. The planted fault puts the sense stack on tap_b, two rungs low, which the falling trip catches at tt and ss_cold.
+     - monitor_hysteresis: 67.6 mV at tt (extracted). ladder_tap in the kk_monitor configuration.

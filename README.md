@@ -13,15 +13,15 @@ Komkick is a battery-less kick-start IP in SKY130 for the thermoelectric harvest
                                                                                                   +-- kk_iref --> kk_monitor --> EN (1 pF)
 ```
 
-A positive input runs the loop on the PT's second mode near 110 kHz, and a negative one on its first mode near 58 kHz, because the two modes couple to the secondary with opposite sign. The switch gate is AC-coupled and biased by two 5 V PMOS pseudo-resistors. One holds G above about -1.2 V so that the class C bias can never hold the switch off (`doc/notes/gate-bias-squegging.md`), and the other leaks from about +0.2 V and clamps G's positive peaks, so that G's mean can't drift up at small swing (`doc/notes/gate-bias-dead-band.md`). At +150 mV G's mean sits near -0.26 V and the switch is off for about half of the cycle.
+A positive input runs the loop on the PT's second mode near 114 kHz, and a negative one on its first mode near 61 kHz, close to each mode's anti-resonance, because the two modes couple to the secondary with opposite sign. The switch gate is AC-coupled and biased by two 5 V PMOS pseudo-resistors. One holds G above about -1.2 V so that the class C bias can never hold the switch off (`doc/notes/gate-bias-squegging.md`), and the other leaks from about +0.2 V and clamps G's positive peaks, so that G's mean can't drift up at small swing (`doc/notes/gate-bias-dead-band.md`). At +150 mV G's mean sits near -0.26 V and the switch is off for about half of the cycle.
 
-The whole IP is drawn. Every leaf is a cell of `layout/komkick.tcl`, and `komkick_core` is their assembly, 655 by 162 um.
+The whole IP is drawn. Every leaf is a cell of `layout/komkick.tcl`, and `komkick_core` is their assembly, 655 by 162 um. The datasheet for an integrator, with the main curves, is `doc/datasheet.md`.
 
 ![komkick_core](doc/komkick_core.png)
 
 ## Results
 
-The extracted figures are from `signoff run signoff/komkick.toml`, in which every leaf is its drawn and extracted cell (kk_switch with resistance, the others with capacitance only) and the wiring between the leaves is estimated. The schematic figures are from `signoff sim signoff/komkick.toml BENCHES --corner C --schematic --samples 0`. Both runs carry the pads of the harvester chip on the board. The monitor rows of the extracted run include 30 mismatch samples at each corner, and the schematic's are nominal. The 200-sample figures are in `doc/results/monitor-mismatch.md` (schematic).
+The extracted figures are from `signoff run signoff/komkick.toml`, in which every leaf is its drawn and extracted cell (kk_switch with resistance, the others with capacitance only) and the wiring between the leaves is estimated. The schematic figures are from `signoff sim signoff/komkick.toml BENCHES --corner C --schematic --samples 0`. Both runs carry the pads of the harvester chip on the board. The monitor rows of the extracted run include 30 mismatch samples at each corner, and the schematic's are nominal. The 200-sample figures are in `doc/results/monitor-mismatch.md` (extracted).
 
 | Row | Limit | tt, schematic | tt, extracted | ss_cold (0 C), schematic | ss_cold, extracted | ff_hot (70 C), schematic | ff_hot, extracted |
 |---|---|---|---|---|---|---|---|
@@ -39,7 +39,7 @@ The extracted figures are from `signoff run signoff/komkick.toml`, in which ever
 | Monitor falling trip | at least 0.8 V | 0.860 V | 0.837 to 0.868 V | 0.854 V | 0.826 to 0.862 V | 0.917 V | 0.901 to 0.949 V |
 | Monitor and reference current at 1.0 V | at most 40 nA, at tt | 13.3 nA | 13.3 nA | | | | |
 | Reference current 10 ms after STORE rises | at least 1 nA | 2.84 nA | 2.84 nA | 2.04 nA | 2.04 nA | 6.34 nA | 6.34 nA |
-| Model time to 0.9 V against the transistors | at most 15 % | not built yet | | | | | |
+| Model time to 0.9 V at +150 mV against the transistors | at most 15 % | | 3.9 % | | 3.5 % | | 3.4 % |
 | Stretch: SEC swing ratio at +50 mV | at least 1 | 1.38 | 1.37 | | | | |
 | Stretch: SEC swing ratio behind 3.3 kohm at +200 mV | at least 1 | 0 | 0 | | | | |
 
@@ -54,15 +54,40 @@ Rows of our own, held at every corner:
 | Loop deaths on both ramps and at +/-100, +150 and +/-200 mV | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | Monitor and reference current at 1.0 V | at most 40 nA | 13.3 nA | 13.3 nA | 9.5 nA | 9.5 nA | 31.1 nA | 31.1 nA |
 
-The temperature rows run the monitor at tt at 0 and 70 C, nominal. The rising trip is 0.891 and 0.949 V on the schematic and 0.899 and 0.955 V extracted, and the falling trip 0.835 and 0.904 V on the schematic and 0.823 and 0.896 V extracted. The falling trip at tt and 0 C is the one with the least room. Over 200 samples on the schematic it reaches down to 0.812 V, and the extracted monitor sits about 12 mV lower, so at that temperature a few samples of the drawn monitor may fall below 0.8 V (no mismatch run was made on the extracted monitor).
+The temperature rows run the monitor at tt at 0 and 70 C, nominal. The rising trip is 0.891 and 0.949 V on the schematic and 0.899 and 0.955 V extracted, and the falling trip 0.835 and 0.904 V on the schematic and 0.823 and 0.896 V extracted. The falling trip at tt and 0 C is the one with the least room. Over 200 samples of the extracted monitor it reaches down to 0.795 V, and 3 of the 200 release EN below 0.8 V (`make mismatch`), so that case stands in the pending list. At the three locked corners all 200 samples hold, the least falling trip being 0.810 V at ss_cold.
 
 The +150 mV run at tt puts 7.4 uW into the PT, with the switch off for 52% of the cycle and G at a mean of -0.26 V (charge_p150, extracted). EN takes 374 us at tt, 513 us at ss_cold and 190 us at ff_hot to rise from 0.2 V to 90% of STORE (en_rise_us of charge_p150, extracted), because it is pulled up by one reference branch. A CMOS gate on EN therefore carries crossover current for that long, and a load that can't stand that should follow EN with a Schmitt trigger.
 
 The smallest input that charges STORE past 0.3 V in 8 ms is +35 mV and -30 mV at every corner (`make minstart`, schematic, `doc/results/minstart.md`). Behind 3.3 kohm the stage sees only about 6 mV, so that stretch row is missed (`doc/notes/start-behind-3k3.md`).
 
-The assembly's own configuration, `signoff/komkick_core.toml`, runs the +150 mV start-up on the whole extracted core, its wiring included. EN is asserted after 2.94, 3.00 and 3.32 ms at tt, ss_cold and ff_hot. The core is extracted with capacitance only there, so R_feed is its 42.2 ohm body without the contact heads, and those times are slightly optimistic (`doc/notes/core-resistance-extraction.md`).
+The assembly's own configuration, `signoff/komkick_core.toml`, runs the +150 mV start-up on the whole extracted core, its wiring included. EN is asserted after 2.94, 3.00 and 3.32 ms at tt, ss_cold and ff_hot. The core is extracted with capacitance only there, so R_feed is its 42.2 ohm body without the contact heads. The same run on the core extracted with resistance, which takes about 80 min and runs outside CI (`make core-rc`, `doc/results/core-rc.md`), asserts EN after 3.04 ms at tt against 2.94 ms, and STORE passes 0.9 V after 2.64 ms.
 
 What is not built yet, and every figure not met, is listed in `signoff/pending`, which CI prints at every run. The review of the plan and of the first build, and what each finding changed, are in `doc/design_review.rst`. Each design failure met so far has a note in `doc/notes/`.
+
+## Model
+
+`model/komkick_model.py` predicts the start-up and the charge from the PT's two-mode Butterworth-Van Dyke network and from block runs that the model bench (`tools/model_bench.py`, bench `model`) makes at the corner on the same cells as every other row. The start-up comes from the poles of the loop linearised at the input's operating point, and the step seeds the growing mode through the loop's residue. The amplitude comes from describing functions of the stage (switch, gate bias, R_feed, generator and pads, driven at the mode's frequency) and of the doubler, in harmonic balance with the PT. The doubler's charge a cycle, the clamp's and the monitor's currents then integrate STORE. The bench also runs the transistors' +150 mV start-up to 0.9 V itself, and kicked runs of the whole IP at +150 and -100 mV for their small-signal growth.
+
+| Figure (model bench, extracted leaves) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Time to 0.9 V at +150 mV, model / transistors | 2.52 / 2.62 ms | 2.44 / 2.53 ms | 2.87 / 2.96 ms |
+| Error (model_agreement, at most 15 %) | 3.9 % | 3.5 % | 3.4 % |
+| Start-up at +150 mV, model / transistors | 129.4 / 129.1 kHz, 130.9 / 130.0 per ms | 127.6 / 127.4 kHz, 135.1 / 134.4 per ms | 124.6 / 124.3 kHz, 81.3 / 80.8 per ms |
+| Start-up at -100 mV, model / transistors | 65.27 / 65.25 kHz, 111.4 / 111.2 per ms | 63.04 / 63.03 kHz, 149.3 / 149.0 per ms | 65.82 / 65.78 kHz, 59.3 / 59.1 per ms |
+| Least input at which the loop grows, model | +8 / -8 mV | +5 / -5 mV or less | +16 / -17 mV |
+
+The start-up frequency is the small-signal pole's, pulled above the PT's anti-resonance by the loop gain. Once SEC is at full swing the loop runs at 112 to 115 kHz. The model's least input is where the loop starts to grow at all, while `make minstart` asks for STORE past 0.3 V within 8 ms (+35 and -30 mV on the schematic), so the two answer different questions. `make sweep` records the model beside the transistors from -200 to +200 mV at each corner in `doc/results/sweep.md`. How the model reached its accuracy is in `doc/notes/model-amplitude.md`.
+
+## Planted faults
+
+| Fault | Configuration | Caught by |
+|---|---|---|
+| D2's p-well tied to VSS instead of P, in the schematic and the layout script (`tests/faults/d2_body_vss.patch`) | kk_doubler | doubler_charge: 21.8, 19.5 and 24.3 pC a cycle against 27 pC |
+| The same patch | komkick | model_doubler_charge, the model's own charge a cycle: 21.4 pC at tt against 27 pC |
+| The monitor's sense stack on tap_b instead of tap_c (`tests/faults/ladder_tap.patch`) | kk_monitor | enable_low_falling: 0.767 and 0.763 V at tt and ss_cold against 0.8 V |
+| The via2 array of the switch's source strap left out (`tests/faults/switch_strap_via.patch`) | kk_switch | LVS |
+
+Each patch is applied to a copy and rebuilds the layout, and LVS still matches under the two circuit faults. The ladder patch skips two rungs, because one rung low moves the trips by only 20 mV. The row monitor_hysteresis now holds the hysteresis that such a slip would halve.
 
 ## Ports
 
@@ -97,9 +122,9 @@ D1's source on P goes 0.56 to 0.69 V below VSS every cycle, and its junction to 
 
 `make layout` draws every cell into `build/layout/`, and `make layout-png` redraws the plots in `doc/`. `make charge` runs the +150 mV start-up at tt and prints its figures. `make test` runs the unit tests with pytest, prints the pending list, draws the layout and then runs `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what it needs and calls `make test`. A whole `.ci/run` took 24 min on 8 cores in a fresh clone with an empty HOME (142 min of CPU), most of it in `signoff run signoff/komkick.toml`, where the two ramps on the extracted IP take 10 to 14 min each. An earlier run on a machine busy with other work took 31 min.
 
-Longer runs are make targets that record their results in `doc/results/`, failures too: `make minstart` (smallest starting input, about an hour of CPU), `make mismatch` (200 monitor samples at each corner and at tt at 0 and 70 C) and `make substrate` (D1's junction current and the smallest sink that upsets the monitor).
+Longer runs are make targets that record their results in `doc/results/`, failures too: `make minstart` (smallest starting input, about an hour of CPU), `make mismatch` (200 monitor samples at each corner and at tt at 0 and 70 C, on the extracted monitor), `make substrate` (D1's junction current and the smallest sink that upsets the monitor), `make sweep` (the model beside the transistors from -200 to +200 mV at each corner, about three hours of CPU) and `make crossed` (the block benches at eight crossed corners of process, temperature and passives, and +/-100 mV at the three hot ones, about an hour of CPU). `make datasheet` runs the start-up benches at every corner on the extracted leaves, 200 monitor samples at tt and the monitor's current against STORE, and draws the datasheet's curves into `doc/datasheet/` with the sweep's record. It needs `make layout` and `make sweep` first.
 
-The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT` and the sign-off command `signoff`. signoff judges every row at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, the sign-off command `signoff`, and Python with numpy, pytest and matplotlib (`python3 -m pip install numpy pytest matplotlib`). signoff judges every row at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 ## Repository
 
