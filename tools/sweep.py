@@ -5,7 +5,7 @@ import argparse
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -118,7 +118,9 @@ def main(argv=None):
         commit += " with uncommitted changes" if dirty else ""
         stamp.write_text(commit + "\n")
     try:
-        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        # the model's own arithmetic holds the interpreter, so it gets processes
+        with ThreadPoolExecutor(max_workers=arguments.jobs) as pool, \
+                ProcessPoolExecutor(max_workers=arguments.jobs) as workers:
             benches = {corner: pool.submit(model_bench, corner, out / f"model_{corner}", reuse)
                        for corner in CORNERS}
             transistors = {(corner, v): pool.submit(transistors_at, corner,
@@ -129,7 +131,7 @@ def main(argv=None):
             for corner in CORNERS:
                 _, folder = benches[corner].result()
                 for v in INPUTS:
-                    models[corner, v] = pool.submit(model_at, folder,
+                    models[corner, v] = workers.submit(model_at, folder,
                                                     out / f"sweep_{corner}_{bench.millivolts(v)}",
                                                     v, reuse)
             rows = {key: (models[key].result(), transistors[key].result()) for key in models}

@@ -146,6 +146,23 @@ The smallest step that charges STORE past 0.3 V within 8 ms is +35 mV and -30 mV
 | ss_cold | +35 mV | -30 mV |
 | ff_hot | +35 mV | -30 mV |
 
+The model asks a weaker question, the least input at which the linearised loop grows at all: +8 and -8 mV at tt, 5 mV or less of either sign at ss_cold, and +16 and -17 mV at ff_hot (model bench, extracted leaves). So the loop starts well below +35 mV, but it grows too slowly there to charge STORE in 8 ms.
+
+### Time to 0.9 V and to enable against input
+
+| Input | tt, model / transistors | ss_cold, model / transistors | ff_hot, model / transistors |
+|---|---|---|---|
+| -200 mV | 2.72 / 2.97 ms | 2.49 / 2.73 ms | 3.23 / 3.47 ms |
+| -150 mV | 3.40 / 3.60 ms | 3.13 / 3.34 ms | 4.01 / 4.19 ms |
+| -100 mV | 4.91 / 4.91 ms | 4.62 / 4.64 ms | 5.70 / 5.64 ms |
+| -75 mV | 7.08 / 6.51 ms | 7.15 / 6.36 ms | 7.88 / 7.30 ms |
+| +75 mV | 10.38 / 6.75 ms | 11.88 / 6.96 ms | 9.50 / 7.05 ms |
+| +100 mV | 4.96 / 4.29 ms | 5.88 / 4.44 ms | 4.98 / 4.57 ms |
+| +150 mV | 2.52 / 2.62 ms | 2.44 / 2.53 ms | 2.87 / 2.96 ms |
+| +200 mV | 1.87 / 2.02 ms | 1.75 / 1.92 ms | 2.18 / 2.33 ms |
+
+The table gives the time for STORE to pass 0.9 V after a step, from the time sweep results (`make sweep`, from runs at commit bba8320). The model is fitted to block runs at each input and corner, and the transistor figures are charge_p150 at that input, both on the extracted leaves. At +/-50 mV the transistors do not reach 0.9 V in 8 ms. The model holds within 9 % of the transistors from -200 to -100 mV and at +150 and +200 mV, but it is 9 to 32 % slow at +100 mV and 35 to 71 % slow at +75 mV, so below +150 mV it is a pessimistic guide only. The row that binds the model, model_agreement, is at +150 mV. Enable follows 0.4 to 0.7 ms after STORE passes 0.9 V in the transistors, because EN rises slowly (see EN's edge), while the model gives the time at which STORE reaches the rising trip and leaves out EN's edge.
+
 ### Monitor
 
 The monitor asserts EN when STORE rises past the rising trip, and releases it when STORE falls below the falling trip. EN stays low while STORE is below 0.8 V on the way up, where its peak is at most 20 mV in every monitor run of this datasheet, the 200 samples at tt and 0 C included. The trips are untrimmed.
@@ -220,6 +237,12 @@ STORE (solid) and EN (dashed) after a +100, -100 and +150 mV step, at tt, ss_col
 
 SEC and the switch gate G over the first 1.5 ms after a +150 mV step (top) and a -100 mV step (bottom) at tt. The bands span each node's least to greatest value in 50 us windows and the lines are the window means. The panels on the right show the last 100 us as simulated, about 11 cycles of mode 2 at +150 mV and 6 of mode 1 at -100 mV. The loop is full within about 0.2 ms, and G's mean settles below 0 V (-0.26 and -0.22 V over the last millisecond of the same runs), which shortens the time that the switch conducts. From `make datasheet` (charge_p150 and charge_m100 at tt, extracted).
 
+### Time to 0.9 V and to enable against input
+
+![Time against input](datasheet/sweep.png)
+
+Time for STORE to pass 0.9 V (left) and for EN to be asserted (right) against the input step, transistors solid and model dashed, at tt, ss_cold and ff_hot. The model's enable time is when STORE reaches the monitor's rising trip, without EN's own edge. From the time sweep results (`make sweep`, extracted leaves, runs at commit bba8320), drawn by `make datasheet`.
+
 ### Monitor
 
 ![Monitor trips over mismatch](datasheet/trips.png)
@@ -242,7 +265,6 @@ These items stand open in the pending list of the sign-off. Every one of them is
 
 | Item | What is not met | Reason |
 |---|---|---|
-| Time to enable against input | The model's time to 0.9 V and to enable against input, beside the transistors', is not recorded yet | The sweep that makes it has not been run and recorded |
 | Start behind 3.3 kohm (stretch) | The loop does not charge STORE from +200 mV behind 3.3 kohm in 8 ms (0 at tt, extracted and on the schematic) | The stage loads VIN with about 95 ohm, so only about 6 mV reaches it. SEC grows to 0.85 V peak to peak by 8 ms, short of the doubler's two drops. See Source resistance |
 | Monitor's falling trip when cold | At tt and 0 C, 3 of 200 mismatch samples of the drawn monitor release EN below 0.8 V (least 0.795 V, see Monitor). At the three corners of the specification every sample holds, the least falling trip being 0.810 V at ss_cold | The falling trip is lowest when cold (0.823 V nominal at tt and 0 C), the drawn monitor releases about 10 mV lower than its schematic, and the falling trip's mismatch sigma there is 11 mV. The rising trip has no room to move up, so the mend must narrow the spread (note on the monitor falling trip when cold) |
 | Substrate current from D1 | No simulation shows what share of D1's junction current reaches the monitor's nodes | SPICE models no substrate. D1's source swings 0.56 to 0.69 V below VSS every cycle, and its junction carries 0.45 to 0.82 uA on average at +150 mV, while 75 to 143 pA drawn from one monitor node moves the rising trip by 20 mV (`make substrate`). The layout rings D1 and the switch with a p+ ring and an n-well collector ring on VSS and places them 390 um from the monitor, which must keep that share below about 1e-4 |

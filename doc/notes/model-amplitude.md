@@ -11,3 +11,5 @@ We took the transistors' run apart at 1 ms (STORE at 0.43 V) with phasors of SEC
 - The envelope was clamped at the balanced amplitude, so the model reached it about 60 us early. The envelope now grows at the real part of the root of the loop linearised at its amplitude, which is the small-signal pole's rate at small swing and zero at balance.
 
 With these the error is 3.9, 3.5 and 3.4 % at tt, ss_cold and ff_hot (same bench, extracted leaves). The model still runs about 1 % high in SEC's fundamental between 0.2 and 0.7 V on STORE. The fifth harmonic on SEC (2 %) is not in the model.
+
+Away from +150 mV the sweep of input (`make sweep`, `doc/results/sweep.md`) shows where the model still falls short. From -200 to -100 mV and at +150 and +200 mV it is within 9 % of the transistors, but at +100 mV it is 9 to 32 % slow and at +75 mV 35 to 71 % slow, and at +50 mV it finds no loop pole at some amplitudes and gives no time. At the lower positive inputs the drive's describing function, taken at the mode's anti-resonance with an 8 % third harmonic, predicts too small a swing. We have not traced it further, and no row holds the model there.
