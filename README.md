@@ -120,7 +120,7 @@ D1's source on P goes 0.56 to 0.69 V below VSS every cycle, and its junction to 
 
 ## Using it
 
-`make layout` draws every cell into `build/layout/`, and `make layout-png` redraws the plots in `doc/`. `make charge` runs the +150 mV start-up at tt and prints its figures. `make test` runs the unit tests with pytest, prints the pending list, draws the layout and then runs `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what it needs and calls `make test`. A whole `.ci/run` took 24 min on 8 cores in a fresh clone with an empty HOME (142 min of CPU), most of it in `signoff run signoff/komkick.toml`, where the two ramps on the extracted IP take 10 to 14 min each. An earlier run on a machine busy with other work took 31 min.
+`make layout` draws every cell into `build/layout/`, and `make layout-png` redraws the plots in `doc/`. `make charge` runs the +150 mV start-up at tt and prints its figures. `make test` runs the unit tests with pytest, prints the pending list, draws the layout and then runs `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what it needs and calls `make test`. A whole `.ci/run` took 55 min in a fresh clone with an empty HOME on 8 cores that it shared with a release run of `signoff/komkick.toml` and a sweep, most of it in `signoff run signoff/komkick.toml` (44 min for its rows, with the model bench and the ramps on the extracted IP the longest). Alone on the machine the run before the model took 24 min.
 
 Longer runs are make targets that record their results in `doc/results/`, failures too: `make minstart` (smallest starting input, about an hour of CPU), `make mismatch` (200 monitor samples at each corner and at tt at 0 and 70 C, on the extracted monitor), `make substrate` (D1's junction current and the smallest sink that upsets the monitor), `make sweep` (the model beside the transistors from -200 to +200 mV at each corner, about three hours of CPU) and `make crossed` (the block benches at eight crossed corners of process, temperature and passives, and +/-100 mV at the three hot ones, about an hour of CPU). `make datasheet` runs the start-up benches at every corner on the extracted leaves, 200 monitor samples at tt and the monitor's current against STORE, and draws the datasheet's curves into `doc/datasheet/` with the sweep's record. It needs `make layout` and `make sweep` first.
 
