@@ -94,4 +94,4 @@ def test_command_without_signoff_environment_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert inject.main(["benches/inject_trip.sp", "--node", "en"]) == 1
-    assert "must be set" in capsys.readouterr().err
+    assert "set SIGNOFF_HEADER" in capsys.readouterr().err

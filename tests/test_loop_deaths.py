@@ -101,36 +101,6 @@ def test_gate_mean_over_the_last_millisecond():
     assert loop_deaths.gate_mean(time, gate) == pytest.approx(-0.12, abs=0.01)
 
 
-# raw files
-
-@pytest.mark.parametrize("binary", [False, True])
-def test_raw_round_trip(tmp_path, binary):
-    time, sec = envelope_wave([(0, 0.05), (1e-3, 2.0)], 1e-3)
-    path = write_raw(tmp_path / "loop.raw", time, {"v(sec)": sec, "v(xkk.g)": -sec},
-                     binary=binary)
-    read_time, waves = loop_deaths.read_raw(path)
-    assert read_time == pytest.approx(time)
-    assert waves["v(xkk.g)"] == pytest.approx(-sec)
-
-
-def test_missing_raw_fails(tmp_path):
-    with pytest.raises(LoopError, match="not found"):
-        loop_deaths.read_raw(tmp_path / "none.raw")
-
-
-def test_garbled_raw_fails():
-    with pytest.raises(LoopError):
-        loop_deaths.read_raw(CASES / "loop_garbled_raw.txt")
-
-
-def test_truncated_binary_fails(tmp_path):
-    time, sec = envelope_wave([(0, 1.0)], 1e-3)
-    path = write_raw(tmp_path / "loop.raw", time, {"v(sec)": sec}, binary=True)
-    path.write_bytes(path.read_bytes()[:-100])
-    with pytest.raises(LoopError, match="fewer than"):
-        loop_deaths.read_raw(path)
-
-
 def test_missing_node_fails(tmp_path):
     time, sec = envelope_wave([(0, 1.0)], 1e-3)
     path = write_raw(tmp_path / "loop.raw", time, {"v(store)": sec})

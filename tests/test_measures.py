@@ -1,9 +1,10 @@
-import re
 import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+import readers
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -15,27 +16,9 @@ set numdgt=10
 setcs sourcepath = ( $sourcepath '{ROOT}' )
 """
 
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
-
-
 def figures(output, names):
-    """Values printed as `name = value`, with None for a measure that failed."""
-    found = {}
-    for name in names:
-        printed = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", output,
-                             re.MULTILINE | re.IGNORECASE)
-        if len(printed) > 1:
-            raise ValueError(f"{name} printed {len(printed)} times")
-
-        # A failed measure can keep an old value, so its error wins over a number.
-        failed = re.search(rf"measure\s+{re.escape(name)}\s", output, re.IGNORECASE)
-        if failed or not printed or printed[0].lower() == "failed":
-            found[name] = None
-        elif NUMBER.match(printed[0]):
-            found[name] = float(printed[0])
-        else:
-            raise ValueError(f"{name} = {printed[0]} is not a number")
-    return found
+    """Values printed as `name = value`, with None for a measure that failed or printed nothing."""
+    return {name: readers.figure(output, name, required=False) for name in names}
 
 
 def simulate(deck, folder, replace=None):
@@ -59,35 +42,6 @@ def measure(deck, folder, names, replace=None):
     code, output = simulate(deck, folder, replace)
     assert code == 0, output
     return figures(output, names)
-
-
-# output reader
-
-def test_reader_values_and_failures():
-    output = ("t_enable            =   2.40745e-03\n"
-              "t_enable_ms         =  2.40745e+00\n"
-              "store_peak_v        =  1.413883e+00 at=  7.993163e-03\n"
-              "amp_ratio           =   failed\n")
-    found = figures(output, ["t_enable", "t_enable_ms", "store_peak_v", "amp_ratio",
-                             "sec_early"])
-    assert found == {"t_enable": 2.40745e-3, "t_enable_ms": 2.40745,
-                     "store_peak_v": 1.413883, "amp_ratio": None, "sec_early": None}
-
-
-def test_reader_error_beats_stale_value():
-    output = ("Error: measure  t_enable  when(WHEN) : out of interval\n"
-              "t_enable            =   0.000000e+00\n")
-    assert figures(output, ["t_enable"]) == {"t_enable": None}
-
-
-def test_reader_garbled_value_fails():
-    with pytest.raises(ValueError, match="not a number"):
-        figures("trip_rise_v = 9.07e-01x\n", ["trip_rise_v"])
-
-
-def test_reader_repeated_name_fails():
-    with pytest.raises(ValueError, match="printed 2 times"):
-        figures("iq_na = 23.2\niq_na = 0\n", ["iq_na"])
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):

@@ -9,8 +9,9 @@ import numpy as np
 
 import loop_deaths
 import mismatch
-from loop_deaths import LoopError
+import readers
 from mismatch import MismatchError
+from readers import ReadError
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -52,8 +53,8 @@ def run_folder(runs, group, bench, corner):
 
 def read_waves(folder, name):
     try:
-        return loop_deaths.read_raw(folder / name)
-    except LoopError as error:
+        return readers.read_raw(folder / name)
+    except ReadError as error:
         raise DatasheetError(str(error)) from None
 
 
@@ -82,7 +83,7 @@ def envelope(time, signal, window=loop_deaths.WINDOW):
     """Window centres and the peak to peak of each whole window."""
     try:
         swing = loop_deaths.swings(time, signal, window)
-    except LoopError as error:
+    except ReadError as error:
         raise DatasheetError(str(error)) from None
     return time[0] + (np.arange(swing.size) + 0.5) * window, swing
 
@@ -101,7 +102,7 @@ def bands(time, signal, window=loop_deaths.WINDOW):
         low[number], high[number] = signal[part].min(), signal[part].max()
         try:
             mean[number] = loop_deaths.mean_over(time, signal, start, start + window)
-        except LoopError as error:
+        except ReadError as error:
             raise DatasheetError(str(error)) from None
     return starts + window / 2, low, high, mean
 

@@ -3,11 +3,14 @@
 
 import argparse
 import math
-import os
 import re
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import readers  # noqa: E402
+from readers import ReadError, signoff_paths  # noqa: E402
 
 SHIFT_V = 0.02
 LOW_V = 0.2
@@ -22,16 +25,10 @@ class InjectError(Exception):
 
 def figure(output, name):
     """A printed `name = value`, or None where its measure failed."""
-    if re.search(rf"measure\s+{name}\s", output, re.IGNORECASE) or \
-            re.search(rf"^\s*{name}\s*=\s*failed", output, re.MULTILINE | re.IGNORECASE):
-        return None
-    found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", output, re.MULTILINE | re.IGNORECASE)
-    if len(found) != 1:
-        raise InjectError(f"{name} printed {len(found)} times")
     try:
-        return float(found[0])
-    except ValueError:
-        raise InjectError(f"{name} = {found[0]} is not a number")
+        return readers.figure(output, name)
+    except ReadError as error:
+        raise InjectError(str(error))
 
 
 def compose(deck_text, header, netlist, node, current):
@@ -127,16 +124,11 @@ def main(argv=None):
     parser.add_argument("--ngspice", default="ngspice")
     arguments = parser.parse_args(argv)
     try:
-        header = os.environ.get("SIGNOFF_HEADER")
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not (header and netlist and folder):
-            raise InjectError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+        header, netlist, folder = signoff_paths()
         deck = Path(arguments.deck)
         if not deck.is_file():
             raise InjectError(f"deck not found: {deck}")
-        run = ngspice_runner(deck.read_text(), Path(header).resolve(),
-                             Path(netlist).resolve(), folder, arguments.ngspice)
+        run = ngspice_runner(deck.read_text(), header, netlist, folder, arguments.ngspice)
 
         nominal, currents = survey(run, arguments.node)
         print(f"trip_rise_v = {nominal:.6g}")
@@ -150,7 +142,7 @@ def main(argv=None):
         node, current = least(currents)
         print(f"inj_least_na = {current * 1e9:.6g}")
         print(f"least upsetting sink on {node}")
-    except InjectError as error:
+    except (InjectError, ReadError) as error:
         print(f"inject: {error}", file=sys.stderr)
         return 1
     return 0

@@ -10,11 +10,12 @@ death counts.
 
 import argparse
 import os
-import struct
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from readers import ReadError, read_raw
 
 WINDOW = 50e-6
 GROWN = 0.5
@@ -22,86 +23,8 @@ DEAD_RATIO = 0.1
 MEAN_SPAN = 1e-3
 
 
-class LoopError(Exception):
+class LoopError(ReadError):
     pass
-
-
-# raw files
-
-def read_raw(path):
-    """Time and the voltages of one real transient plot, ascii or binary."""
-    path = Path(path)
-    if not path.is_file():
-        raise LoopError(f"waveform file not found: {path}")
-    data = path.read_bytes()
-    header = {}
-    names = []
-    position = 0
-    while True:
-        end = data.find(b"\n", position)
-        if end < 0:
-            raise LoopError(f"{path} ends inside its header")
-        text = data[position:end].decode("ascii", errors="replace").rstrip("\r")
-        position = end + 1
-        key, _, value = text.partition(":")
-        key = key.strip().lower()
-        if key == "variables":
-            count = header_int(header, "no. variables", path)
-            for number in range(count):
-                end = data.find(b"\n", position)
-                if end < 0:
-                    raise LoopError(f"{path} ends inside its variable list")
-                fields = data[position:end].decode("ascii", errors="replace").split()
-                position = end + 1
-                if len(fields) < 3 or fields[0] != str(number):
-                    raise LoopError(f"{path}: bad variable line {number}")
-                names.append(fields[1].lower())
-            continue
-        if key in ("values", "binary"):
-            break
-        header[key] = value.strip()
-
-    if not names:
-        raise LoopError(f"{path} has no variable list")
-    if header.get("flags", "").lower() != "real":
-        raise LoopError(f"{path} is not a real-valued plot")
-    if names[0] != "time":
-        raise LoopError(f"{path} is not a transient: first variable is {names[0]}")
-    points = header_int(header, "no. points", path)
-    count = len(names)
-
-    if key == "binary":
-        size = points * count * 8
-        if len(data) - position < size:
-            raise LoopError(f"{path} holds fewer than its {points} points")
-        table = np.array(struct.unpack(f"<{points * count}d", data[position:position + size]))
-        table = table.reshape(points, count)
-    else:
-        tokens = data[position:].decode("ascii", errors="replace").split()
-        if len(tokens) != points * (count + 1):
-            raise LoopError(f"{path} holds {len(tokens)} values, {points} points of "
-                            f"{count} need {points * (count + 1)}")
-        try:
-            table = np.array(tokens, dtype=float).reshape(points, count + 1)
-        except ValueError:
-            raise LoopError(f"{path} holds a value that is not a number")
-        if not np.array_equal(table[:, 0], np.arange(points)):
-            raise LoopError(f"{path} has points out of order")
-        table = table[:, 1:]
-
-    if points < 2 or not np.all(np.isfinite(table)):
-        raise LoopError(f"{path} holds no usable waveform")
-    time = table[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise LoopError(f"{path} has time running backwards")
-    return time, {name: table[:, column] for column, name in enumerate(names)}
-
-
-def header_int(header, key, path):
-    try:
-        return int(header[key])
-    except (KeyError, ValueError):
-        raise LoopError(f"{path} lacks its {key}")
 
 
 def voltage(waves, node):
@@ -179,7 +102,7 @@ def main(argv=None):
         time, waves = read_raw(raw_path(arguments.raw))
         deaths = count_deaths(time, voltage(waves, arguments.sec))
         mean = gate_mean(time, voltage(waves, arguments.gate)) if arguments.gate else None
-    except LoopError as error:
+    except ReadError as error:
         print(f"loop_deaths: {error}", file=sys.stderr)
         return 1
     print(f"loop_deaths = {deaths}")

@@ -10,10 +10,13 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import readers  # noqa: E402
+from readers import ReadError  # noqa: E402
+
 CONFIG = "signoff/komkick.toml"
 LIMITS = ROOT / "signoff" / "komkick.limits.toml"
 BENCH = "monitor_trip"
-NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$")
 
 # corner and temperature of each run, None for the corner's own
 CASES = [("tt", None), ("ss_cold", None), ("ff_hot", None), ("tt", 0), ("tt", 70)]
@@ -28,19 +31,10 @@ def case_name(corner, temp):
 
 
 def read_figure(text, name, where):
-    printed = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
-    if len(printed) > 1:
-        raise MismatchError(f"{where}: {name} printed {len(printed)} times")
-
-    # ngspice can print a stale number after a failed measure, so the error wins
-    failed = re.search(rf"measure\s+{re.escape(name)}\s", text)
-    if failed or (printed and printed[0] == "failed"):
-        return None
-    if not printed:
-        raise MismatchError(f"{where}: {name} is not printed")
-    if not NUMBER.match(printed[0]):
-        raise MismatchError(f"{where}: {name} = {printed[0]} is not a number")
-    return float(printed[0])
+    try:
+        return readers.figure(text, name, where)
+    except ReadError as error:
+        raise MismatchError(str(error))
 
 
 def read_sample(log):

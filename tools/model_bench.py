@@ -3,7 +3,6 @@
 
 import argparse
 import json
-import os
 import re
 import subprocess
 import sys
@@ -17,7 +16,7 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import komkick_model as model  # noqa: E402
-from loop_deaths import LoopError, read_raw  # noqa: E402
+from readers import ReadError, read_raw, signoff_paths  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 STEP_TIME = 10e-6
@@ -113,7 +112,7 @@ def read_table(path):
 def waves(path):
     try:
         return read_raw(path)
-    except LoopError as error:
+    except ReadError as error:
         raise BenchError(str(error))
 
 
@@ -333,15 +332,9 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
     try:
-        header = os.environ.get("SIGNOFF_HEADER")
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not (header and netlist and folder):
-            raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
-        runner = Runner(Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve(),
-                        arguments.ngspice)
+        runner = Runner(*signoff_paths(), arguments.ngspice)
         report(runner, arguments.jobs)
-    except (BenchError, model.ModelError) as error:
+    except (BenchError, ReadError, model.ModelError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     return 0

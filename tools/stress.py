@@ -2,7 +2,6 @@
 """Device ratings under an input step: the peak voltage across every terminal pair."""
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -15,8 +14,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice_netlist import (  # noqa: E402
     GROUND, KIT_PREFIX, NetlistError, flatten, read_lines, parse_netlist, split_tokens)
-import loop_deaths  # noqa: E402
-from loop_deaths import LoopError, count_deaths, gate_mean  # noqa: E402
+import readers  # noqa: E402
+from loop_deaths import count_deaths, gate_mean  # noqa: E402
+from readers import ReadError, environment_path  # noqa: E402
 
 STORE_NODE = "store"
 RAW_NAME = "stress.raw"
@@ -190,8 +190,8 @@ class Waveforms:
 def read_raw(path):
     """An ngspice raw file holding one real transient plot."""
     try:
-        time, values = loop_deaths.read_raw(path)
-    except LoopError as error:
+        time, values = readers.read_raw(path)
+    except ReadError as error:
         raise StressError(str(error))
     return Waveforms(time, values)
 
@@ -248,15 +248,15 @@ def store_peak(waves):
 
 # run
 
-def environment_path(value, variable, what):
-    value = value or os.environ.get(variable)
-    if not value:
-        raise StressError(f"no {what}: give it or set {variable}")
-    return Path(value)
+def given_path(value, variable, what):
+    try:
+        return environment_path(value, variable, what)
+    except ReadError as error:
+        raise StressError(str(error))
 
 
 def input_file(value, variable, what):
-    path = environment_path(value, variable, what)
+    path = given_path(value, variable, what)
     if not path.is_file():
         raise StressError(f"{what} not found: {path}")
     return path
@@ -316,7 +316,7 @@ def run(arguments):
     root = Path(arguments.root)
     netlist_path = input_file(arguments.netlist, "SIGNOFF_NETLIST", "cell netlist")
     header = input_file(arguments.header, "SIGNOFF_HEADER", "corner header")
-    run_dir = environment_path(arguments.dir, "SIGNOFF_DIR", "run folder")
+    run_dir = given_path(arguments.dir, "SIGNOFF_DIR", "run folder")
     run_dir.mkdir(parents=True, exist_ok=True)
 
     cell_lines, _ = read_lines(netlist_path, root, has_title=False)
@@ -361,7 +361,7 @@ def run(arguments):
         try:
             deaths = count_deaths(waves.time, waves.node("sec"))
             mean = gate_mean(waves.time, waves.node("xkk.g"))
-        except LoopError as error:
+        except ReadError as error:
             raise StressError(str(error))
         print(f"loop_deaths = {deaths}")
         print(f"gate_mean_v = {mean:.6g}")

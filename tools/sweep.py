@@ -2,7 +2,6 @@
 """Time to 0.9 V and to enable against input, the model beside the transistors, at each corner."""
 
 import argparse
-import re
 import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
@@ -14,6 +13,8 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import komkick_model as model  # noqa: E402
 import model_bench as bench  # noqa: E402
+import readers  # noqa: E402
+from readers import ReadError  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 INPUTS = (-0.2, -0.15, -0.1, -0.075, -0.05, 0.05, 0.075, 0.1, 0.15, 0.2)
@@ -39,12 +40,10 @@ def signoff(arguments, log, reuse=False):
 
 
 def figures(output, bench_name, corner):
-    """The `name=value` figures of one bench line that signoff sim prints."""
-    line = next((line for line in output.splitlines()
-                 if re.match(rf"{bench_name} {corner}( \S+)?: \w+=", line)), None)
-    if line is None:
-        raise SweepError(f"no figures of {bench_name} at {corner}")
-    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", line)}
+    try:
+        return readers.bench_figures(output, bench_name, corner)
+    except ReadError as error:
+        raise SweepError(str(error))
 
 
 def model_bench(corner, out, reuse=False):
