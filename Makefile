@@ -58,9 +58,15 @@ layout-png: layout
 minstart: check
 	$(PYTHON) tools/minstart.py --jobs 6 --out build/minstart --record doc/results/minstart.md
 
-# monitor trips over 200 mismatch samples a run, recorded in doc/results
-mismatch: check
-	$(PYTHON) tools/mismatch.py --samples 200
+# monitor trips over 200 mismatch samples at every corner, recorded in doc/results
+.PHONY: mismatch
+mismatch: check layout
+	$(PYTHON) tools/mismatch.py --samples 200 -j 6
+
+# largest load after EN at each corner and polarity, on the extracted leaves, recorded in doc/results
+.PHONY: surplus
+surplus: check layout
+	$(PYTHON) tools/surplus.py --jobs 6 --out build/surplus --record doc/results/surplus.md
 
 # the model beside the transistors over input and corner, recorded in doc/results
 .PHONY: sweep

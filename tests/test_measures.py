@@ -208,3 +208,25 @@ def test_en_edge_short_of_store_fails(tmp_path):
     assert found["en_t20"] == pytest.approx(1.25e-3, rel=1e-3)
     assert found["en_t90"] is None
     assert found["en_rise_us"] is None
+
+
+# load after enable
+
+SURPLUS = ["t_enable", "t_enable_ms", "store_end_v", "margin_least_v"]
+
+
+@pytest.mark.parametrize("dip, least", [("0.5", -0.15), ("1.0", 0.35)])
+def test_surplus_margin_after_the_load(tmp_path, dip, least):
+    # half of STORE is 0.65 V at the dip, so 0.5 V is released and 1.0 V is not;
+    # without the dip the least margin would be 0.46 V, just after the load starts
+    found = measure("meas_surplus.sp", tmp_path, SURPLUS, {"dip=0.5": f"dip={dip}"})
+    assert found["t_enable_ms"] == pytest.approx(3.0, abs=0.01)
+    assert found["store_end_v"] == pytest.approx(1.2, rel=1e-3)
+    assert found["margin_least_v"] == pytest.approx(least, abs=5e-3)
+
+
+def test_surplus_without_en_fails(tmp_path):
+    found = measure("meas_surplus_no_en.sp", tmp_path, SURPLUS)
+    assert found["t_enable"] is None
+    assert found["store_end_v"] == pytest.approx(1.3, rel=1e-3)
+    assert found["margin_least_v"] < 0

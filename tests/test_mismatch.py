@@ -151,3 +151,14 @@ def test_command_fails_on_a_missing_run(tmp_path):
                           "--table", str(table)])
     assert code == 2
     assert not table.exists()
+
+
+def test_every_corner_is_run():
+    import tomllib
+    corners = [corner["name"] for corner in
+               tomllib.loads((mismatch.ROOT / mismatch.CONFIG).read_text())["corner"]]
+    crossed = [corner["name"] for corner in
+               tomllib.loads((mismatch.ROOT / "tools" / "crossed_corners.toml").read_text())["corner"]]
+    locked = [corner["name"] for corner in tomllib.loads(mismatch.LIMITS.read_text())["corner"]]
+    assert corners == locked + crossed
+    assert [corner for corner, temp in mismatch.CASES if temp is None] == corners

@@ -14,12 +14,15 @@ sys.path.insert(0, str(ROOT / "tools"))
 import readers  # noqa: E402
 from readers import ReadError  # noqa: E402
 
-CONFIG = "signoff/komkick.toml"
+CONFIG = "tools/mismatch.toml"
 LIMITS = ROOT / "signoff" / "komkick.limits.toml"
 BENCH = "monitor_trip"
 
-# corner and temperature of each run, None for the corner's own
-CASES = [("tt", None), ("ss_cold", None), ("ff_hot", None), ("tt", 0), ("tt", 70)]
+# corner and temperature of each run, None for the corner's own: the locked
+# corners, typical process at both ends of the range, and the eight crossings
+CASES = [("tt", None), ("ss_cold", None), ("ff_hot", None), ("tt", 0), ("tt", 70),
+         ("ss_hot", None), ("ff_cold", None), ("sf_cold", None), ("sf_hot", None),
+         ("fs_cold", None), ("fs_hot", None), ("ss_rc_low", None), ("ff_rc_high", None)]
 
 
 class MismatchError(Exception):
@@ -117,7 +120,7 @@ def render(summaries, samples, command, commit, limits):
         "",
         f"Each row is {samples} mismatch samples of the monitor_trip testbench on the drawn "
         "reference and monitor (their layouts, extracted with capacitance, as "
-        "signoff/komkick.toml lists them), run through signoff so that "
+        "tools/mismatch.toml lists them), run through signoff so that "
         "every sample uses signoff's own mismatch draw. The specification holds every rising "
         f"trip within {rise_low} to {rise_high} V and every falling trip at or above {fall_low} V.",
         "",
