@@ -19,8 +19,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 STEPS = (0.15, 0.10, -0.10)
 STORE_FLOOR = 1.15
 DELAY = 0.2e-3
-RESOLUTION = 0.2e-6
-LARGEST = 3.2e-6
+RESOLUTION = 0.25e-6
+LARGEST = 4e-6
 
 
 class SurplusError(Exception):
@@ -81,9 +81,8 @@ def search(run, corner, step, largest=LARGEST, resolution=RESOLUTION):
         runs.append((index * resolution, figures.get("store_end_v")))
         return holds(figures, f"{where}, {index * resolution * 1e6:.2f} uA")
 
+    # the top is run only once every point below it has held
     bottom, top = 0, round(largest / resolution)
-    if loaded_holds(top):
-        return largest, runs
     limit = top.bit_length() + 2
     while top - bottom > 1:
         if len(runs) > limit:
@@ -93,6 +92,8 @@ def search(run, corner, step, largest=LARGEST, resolution=RESOLUTION):
             bottom = middle
         else:
             top = middle
+    if bottom == round(largest / resolution) - 1 and loaded_holds(bottom + 1):
+        return largest, runs
     return bottom * resolution, runs
 
 
