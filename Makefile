@@ -63,6 +63,11 @@ minstart: check
 mismatch: check layout
 	$(PYTHON) tools/mismatch.py --samples 200 -j 6
 
+# CPU time of every bench that CI runs, one run at tt, recorded in doc/results
+.PHONY: bench-times
+bench-times: check layout
+	$(PYTHON) tools/bench_times.py $(CONFIGS) --record doc/results/bench-times.md
+
 # largest load after EN at each corner and polarity, on the extracted leaves, recorded in doc/results
 .PHONY: surplus
 surplus: check layout
