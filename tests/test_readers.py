@@ -122,3 +122,15 @@ def test_signoff_paths_unset_fails(monkeypatch, unset):
     monkeypatch.delenv(unset)
     with pytest.raises(ReadError, match=unset):
         readers.signoff_paths()
+
+
+# commits
+
+def test_commit_outside_git_fails(tmp_path):
+    with pytest.raises(ReadError, match="commit"):
+        readers.commit(tmp_path)
+
+
+def test_commit_of_this_tree():
+    named = readers.commit(readers.Path(__file__).resolve().parent.parent)
+    assert len(named.split()[0]) == 40

@@ -9,7 +9,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from minstart import commit  # noqa: E402
+from readers import ReadError, commit  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -79,17 +79,22 @@ def main(argv=None):
                                      f"{result.stdout}{result.stderr}")
                 lines.append(f"| {path} | {bench} | {corners} | {samples or 1} | {seconds:.0f} |")
                 print(lines[-1], flush=True)
-    except (TimesError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
+    except (TimesError, ReadError, OSError, tomllib.TOMLDecodeError, KeyError) as error:
         print(f"bench_times: {error}", file=sys.stderr)
         return 1
     print("\n".join(lines))
     if arguments.record:
+        try:
+            made_by = commit(ROOT)
+        except ReadError as error:
+            print(f"bench_times: {error}", file=sys.stderr)
+            return 1
         command = "python3 tools/bench_times.py " + " ".join(argv if argv is not None
                                                               else sys.argv[1:])
         Path(arguments.record).write_text(
             "# CPU time of the benches\n\n"
             f"Each bench that a row reads was run once, nominal, at {arguments.corner} on one core by "
-            f"`{command.strip()}` at commit {commit(ROOT)}. A configuration runs each "
+            f"`{command.strip()}` at commit {made_by}. A configuration runs each "
             "bench at every corner it lists, and a row with samples runs that many more.\n\n"
             + "\n".join(lines) + "\n")
     return 0

@@ -3,6 +3,7 @@
 import os
 import re
 import struct
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -152,3 +153,16 @@ def signoff_paths():
                  for variable, what in (("SIGNOFF_HEADER", "corner header"),
                                         ("SIGNOFF_NETLIST", "cell netlist"),
                                         ("SIGNOFF_DIR", "run folder")))
+
+
+# the commit that a record names
+
+def commit(root):
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True,
+                              cwd=root, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, cwd=root, check=True).stdout
+    except (OSError, subprocess.CalledProcessError):
+        raise ReadError("the commit can't be read from git")
+    return head + (" with uncommitted changes" if dirty.strip() else "")

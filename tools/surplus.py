@@ -10,8 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import readers  # noqa: E402
-from minstart import commit  # noqa: E402
-from readers import ReadError  # noqa: E402
+from readers import ReadError, commit  # noqa: E402
 
 CONFIG = "signoff/komkick.toml"
 BENCH = "surplus"
@@ -189,7 +188,7 @@ def main(argv=None):
         made_by = commit(Path.cwd()) if arguments.record else None
         results = search_all(signoff_runner(arguments.signoff, arguments.out),
                              jobs=arguments.jobs)
-    except SurplusError as error:
+    except (SurplusError, ReadError) as error:
         print(f"surplus: {error}", file=sys.stderr)
         return 1
     print(table(results))
