@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who read only the specification, the locked limits and the plan. Two faults came from the linear analysis made while the plan was written (P1, P2), the first review found R1 to R14, and a second review of the plan added S1 and S2. The plan was fixed for each, and no limit was eased. The last five rows (D1 to D5) are faults of the plan that showed up only in simulation. Each has a note in ``doc/notes``.
 
-Figures are from ``signoff run signoff/komkick.toml`` on the schematic, with block benches from ``signoff sim`` where a row names one. Nothing has been drawn or extracted yet.
+The figures in this first table are from ``signoff run signoff/komkick.toml`` on the schematic, with block benches from ``signoff sim`` where a row names one, as they stood before the IP was drawn. The later tables give extracted figures where they say so.
 
 .. list-table::
    :header-rows: 1
