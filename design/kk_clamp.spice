@@ -3,10 +3,10 @@
 .subckt kk_clamp store vss
 * Both bodies on VSS, so no deep n-well. L = 0.26 um keeps the devices just
 * inside the 0.25 to 0.5 um model bin, whose short end spreads least between
-* ss_cold and ff_hot. W = 3.6 um centres the stack between STORE at 15 uA in
-* ss_cold and leakage at 1.2 V in ff_hot.
-xm1 store store mid vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.26
-+ ad=1.044 as=1.044 pd=7.78 ps=7.78
-xm2 mid mid vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.26
-+ ad=1.044 as=1.044 pd=7.78 ps=7.78
+* the corners. W = 4.0 um holds STORE to 1.70 V at 15 uA at fs and 0 C, and
+* leaks little enough at 1.2 V at sf and 70 C for the +150 mV start-up.
+xm1 store store mid vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.26
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm2 mid mid vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.26
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends

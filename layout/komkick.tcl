@@ -366,26 +366,26 @@ proc units {cell rows} {
 # crosses the shared side below the devices.
 proc kk_clamp {} {
     start kk_clamp
-    set mos {w 3.6 l 0.26 nf 1 topc 1 botc 0 guard 1}
+    set mos {w 4.0 l 0.26 nf 1 topc 1 botc 0 guard 1}
     device xm1 sky130_fd_pr__nfet_01v8 0 0 {*}$mos
     device xm2 sky130_fd_pr__nfet_01v8 1.69 0 {*}$mos viagr 100
 
     # diode connections, drain up to the gate contact
     foreach x {0 1.69} {
-        rect metal1 [expr {$x - 0.39}] 1.645 [expr {$x - 0.16}] 2.035
-        rect metal1 [expr {$x - 0.39}] 1.805 [expr {$x + 0.145}] 2.035
+        rect metal1 [expr {$x - 0.39}] 1.845 [expr {$x - 0.16}] 2.235
+        rect metal1 [expr {$x - 0.39}] 2.005 [expr {$x + 0.145}] 2.235
     }
 
     # MID from xm1's source to xm2's drain
-    rect metal1 0.16 -2.3 0.39 -1.9
-    rect metal1 1.30 -2.3 1.53 -1.9
-    rect metal1 0.16 -2.3 1.53 -2.0
+    rect metal1 0.16 -2.5 0.39 -2.1
+    rect metal1 1.30 -2.5 1.53 -2.1
+    rect metal1 0.16 -2.5 1.53 -2.2
 
     # xm2's source to the shared ring, which is VSS
-    rect metal1 1.85 -2.3 2.08 -1.9
-    rect metal1 1.85 -2.3 2.62 -2.0
+    rect metal1 1.85 -2.5 2.08 -2.1
+    rect metal1 1.85 -2.5 2.62 -2.2
 
-    pin store metal1 -0.39 1.805 -0.16 3.0
+    pin store metal1 -0.39 2.005 -0.16 3.2
     pin vss metal1 2.45 -2.0 2.62 2.0
     finish kk_clamp
 }
@@ -502,25 +502,27 @@ proc kk_monitor {} {
 }
 
 # kk_doubler
-# C_pump is a 7 x 2 array of 30 um MIM units on top. Their top plates join on
+# C_pump is an 8 x 2 array of 30 um MIM units on top. Their top plates join on
 # a metal4 bar above the array and come down the left side as P, and their
 # bottom plates join on the SEC bar below it. D1 sits in its p+ ring and an
 # n-well collector ring, because its source on P goes below VSS every cycle.
 # D2 sits in its own p-well, tied to P, over a deep n-well tapped to STORE.
+# Its two outer diffusions are STORE and the shared one is P, so that STORE
+# has the whole n+ area in the well on P.
 proc kk_doubler {} {
     start kk_doubler
-    device xcpump sky130_fd_pr__cap_mim_m3_1 0 40 w 30 l 30 nx 7 ny 2
+    device xcpump sky130_fd_pr__cap_mim_m3_1 16.53 40 w 30 l 30 nx 8 ny 2
 
     # plates: top strips up to the P bar, bottom strips down to the SEC bar
-    for {set i 0} {$i < 7} {incr i} {
+    for {set i 0} {$i < 8} {incr i} {
         set x [expr {-114.715 + 33.06 * $i}]
         rect metal4 $x 71.6 [expr {$x + 29.61}] 72.2
         set x [expr {-83.77 + 33.06 * $i}]
         rect metal4 $x 7.8 [expr {$x + 0.52}] 8.4
     }
-    rect metal4 -118 72.2 115 74.2
+    rect metal4 -118 72.2 148.06 74.2
     rect metal4 -118 3.6 -116.5 74.2
-    pin sec metal4 -115 5.8 115 7.8
+    pin sec metal4 -115 5.8 148.06 7.8
 
     # D1, VSS to P, ringed like the switch
     origin -105 -5.5
@@ -537,18 +539,19 @@ proc kk_doubler {} {
     pin vss metal1 -3.125 -7.4 -2.795 7.4
 
     # D2, P to STORE, body ring on P, deep n-well ring on STORE
+    # The shared diffusion and both gates go up to P, and the outer ones down to STORE.
     origin -90 -5.5
     device xd2 sky130_fd_pr__nfet_g5v0d10v5 0 0 w 10 l 0.5 nf 2 \
         topc 1 botc 0 guard 1 viagr 100
-    rect metal1 -0.905 4.845 -0.675 5.235
-    rect metal1 0.675 4.845 0.905 5.235
-    rect metal1 -0.905 5.005 1.575 5.5
+    rect metal1 -0.115 4.845 0.115 5.235
+    rect metal1 -0.625 5.005 1.575 5.5
     rect via1 0.97 5.12 1.23 5.38
     rect metal2 0.85 5.005 1.35 10.0
     area -3.7 -8.0 3.7 8.0
     sky130::mvdeep_nwell_draw
     rect mcon -3.0 -8.115 3.0 -7.945
-    rect metal1 -0.115 -8.195 0.115 -5.155
+    rect metal1 -0.905 -8.195 -0.675 -5.155
+    rect metal1 0.675 -8.195 0.905 -5.155
     pin store metal1 -3.1 -8.195 3.1 -7.865
 
     # P bus from both diodes to the plates
@@ -574,8 +577,8 @@ proc komkick_core {} {
     place xgb kk_gatebias 0 14
     place xsw kk_switch 76.2 30.8
     place xdbl kk_doubler 222.2 28.05
-    place xcl kk_clamp 350 20
-    set xref 360.0
+    place xcl kk_clamp 383.1 20
+    set xref 393.1
     set xmon [expr {$xref + $::right(kk_iref) + 10}]
     place xref kk_iref $xref 14
     place xmon kk_monitor $xmon 14
@@ -624,11 +627,11 @@ proc komkick_core {} {
     stack 114.24 3.0
 
     # clamp
-    rect metal1 349.61 22.9 349.84 24.0
-    stack 349.725 24.2 metal4
-    rect metal4 349.325 8.5 350.125 24.6
-    rect metal1 352.3 2.6 352.77 18.5
-    stack 352.535 3.0
+    rect metal1 382.71 23.1 382.94 24.2
+    stack 382.825 24.4 metal4
+    rect metal4 382.425 8.5 383.225 24.8
+    rect metal1 385.4 2.6 385.87 18.5
+    stack 385.635 3.0
 
     # reference and monitor: STORE and VSS trunks down to the buses
     foreach cell {kk_iref kk_monitor} {
