@@ -297,6 +297,21 @@ class Doubler:
     admittance: np.ndarray
     harmonic: np.ndarray
 
+    @classmethod
+    def from_dict(cls, data):
+        """The doubler's table as the model bench writes it."""
+        store = ascending(array(data, "store_v"), "doubler store_v")
+        sec = ascending(array(data, "amplitude_v"), "doubler amplitude_v")
+        grid = (len(store), len(sec))
+        return cls(number(data, "frequency_hz"), sec, store,
+                   check(array(data, "charge_c"), grid, "charge_c"),
+                   check(array(data, "admittance_s", None, True), grid, "admittance_s"),
+                   check(array(data, "harmonic_a", None, True), grid, "harmonic_a"))
+
+    def charge_a35_s12(self):
+        """Charge a cycle at 3.5 V peak to peak on SEC and STORE at 1.2 V, the doubler's row."""
+        return self.at(1.75, 1.2)[0]
+
     def third(self, amplitude, store):
         """The doubler's third-harmonic current from SEC."""
         amplitude = min(max(amplitude, self.amplitude[0]), self.amplitude[-1])
@@ -566,9 +581,6 @@ class Parameters:
             raise ModelError(f"parameter file: no {error}")
         amplitude = ascending(array(drive, "amplitude_v"), "drive amplitude_v")
         count = (len(amplitude),)
-        store = ascending(array(doubler, "store_v"), "doubler store_v")
-        sec = ascending(array(doubler, "amplitude_v"), "doubler amplitude_v")
-        grid = (len(store), len(sec))
         return cls(
             number(data, "input_v"), number(data, "step_time_s"), number(data, "step_rise_s"),
             stage,
@@ -581,10 +593,7 @@ class Parameters:
                         "harmonic_image_s"),
                   check(array(drive, "gate_mean_v"), count, "gate_mean_v"),
                   check(array(drive, "off_fraction"), count, "off_fraction")),
-            Doubler(number(doubler, "frequency_hz"), sec, store,
-                    check(array(doubler, "charge_c"), grid, "charge_c"),
-                    check(array(doubler, "admittance_s", None, True), grid, "admittance_s"),
-                    check(array(doubler, "harmonic_a", None, True), grid, "harmonic_a")),
+            Doubler.from_dict(doubler),
             Loads(ascending(array(loads, "clamp_store_v"), "clamp_store_v"),
                   array(loads, "clamp_current_a"),
                   ascending(array(loads, "monitor_store_v"), "monitor_store_v"),
@@ -637,7 +646,6 @@ def predict(parameters, transformer=Transformer(), target=0.9):
 
     t09, course = run(target)
     t_enable, _ = run(parameters.loads.trip)
-    at_point, _ = doubler.at(1.75, 1.2)
     settled = course[np.searchsorted(course[:, 1], 0.45)] if course[-1, 1] > 0.45 else course[-1]
 
     # the drive at the end of the charge, STORE near 0.9 V
@@ -645,6 +653,6 @@ def predict(parameters, transformer=Transformer(), target=0.9):
     drive = parameters.drive
     return Prediction(mode_hz, growth, seed, settled[3], settled[2],
                       parameters.step_time + t09, parameters.step_time + t_enable,
-                      at_point, balance.energy(amplitude, store, frequency),
+                      doubler.charge_a35_s12(), balance.energy(amplitude, store, frequency),
                       float(np.interp(amplitude, drive.amplitude, drive.gate_mean)),
                       float(np.interp(amplitude, drive.amplitude, drive.off_fraction)), course)

@@ -51,7 +51,8 @@ def test_missing_figure_named():
 # limits and corners
 
 def test_limit_wording():
-    rows = crossed.read_rows([CASES / "crossed_limits.toml"], crossed.BLOCKS + crossed.CHARGES)
+    rows = crossed.read_rows([CASES / "crossed_limits.toml"],
+                           crossed.BLOCKS + crossed.CHARGES + crossed.TOP)
     path = CASES / "crossed_limits.toml"
     assert crossed.rows_table(rows) == [
         "| Figure | Row | Limit | Corners the row names |",
@@ -63,9 +64,13 @@ def test_limit_wording():
         "| tt at temp 0 and 70 at vdd 1.8 |",
         f"| charge_p100.loop_deaths | charge_p100_deaths ({path}) | at most 0 "
         "| every corner of its configuration |",
+        f"| stress_m200.v5v_peak_v | rating_5v_m200 ({path}) | at most 5.5 V "
+        "| every corner of its configuration |",
     ]
     assert crossed.needed(rows, "monitor_trip") == ["trip_fall_v", "trip_rise_v"]
     assert crossed.needed(rows, "gate_rest") == []
+    assert crossed.needed(rows, "stress_m200") == ["v5v_peak_v"]
+    assert crossed.needed(rows, "stress_p200") == []
 
 
 @pytest.mark.parametrize("name, message", [
@@ -139,7 +144,8 @@ def test_command_records_every_run(tmp_path, layout):
     assert text.endswith("```\n")
 
     expected = crossed.runs()
-    assert len(expected) == 7 * 8 + 2 * 3
+    assert len(expected) == 7 * 8 + 2 * 3 + 3 * 8
+    assert expected[-1] == ("stress_m200", "ff_rc_high")
     assert calls(tmp_path) == [
         f"sim tools/crossed_corners.toml {bench} --corner {corner} "
         f"--out {tmp_path / 'runs' / f'{bench}_{corner}'} -j 2" for bench, corner in expected]
@@ -162,6 +168,16 @@ def test_command_records_a_missing_figure_and_fails(tmp_path, layout):
                                 "hysteresis_v=0.066294")
     assert len([line for line in lines if ": no " in line]) == 1
     assert len(calls(tmp_path)) == len(crossed.runs())
+
+
+def test_command_flags_a_missing_rating(tmp_path, layout):
+    result = run_command(tmp_path, layout,
+                         environment={"CROSSED_STUB_DROP": "stress_m200 fs_cold v5v_peak_v"})
+    assert result.returncode == 1
+    lines = printed_lines((tmp_path / "record.md").read_text())
+    assert lines[lines.index("stress_m200 fs_cold: no v5v_peak_v") - 1].startswith(
+        "stress_m200 fs_cold: v1v8_peak_v=1.4822, store_peak_v=")
+    assert len([line for line in lines if ": no " in line]) == 1
 
 
 @pytest.mark.parametrize("variable, message", [

@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
 import model_bench as bench  # noqa: E402
+import komkick_model as model  # noqa: E402
 
 FREQUENCY = 114e3
 
@@ -122,3 +123,90 @@ def test_compose_sets_parameters_and_inlines_parts(tmp_path):
 def test_millivolt_names_keep_the_sign():
     assert bench.millivolts(0.15) == "p150"
     assert bench.millivolts(-0.1) == "m100"
+
+
+# the short doubler run
+AMPLITUDES = [0.5, 1.0, 1.5, 2.0, 2.5]
+LEVELS = [0.0, 0.6, 1.2]
+
+
+def doubler_table(charge=lambda amplitude, store: 20e-12 * (amplitude - 0.5) - 10e-12 * store,
+                  levels=LEVELS):
+    """A doubler run's table whose charge is linear in SEC amplitude and STORE."""
+    grid = [[charge(a, s) for a in AMPLITUDES] for s in levels]
+    small = [[[0.0, 1e-5 * a] for a in AMPLITUDES] for _ in levels]
+    return {"frequency_hz": bench.DOUBLER_FREQUENCY, "amplitude_v": AMPLITUDES,
+            "store_v": levels, "charge_c": grid, "admittance_s": small, "harmonic_a": small}
+
+
+class StubRunner:
+    def __init__(self, table):
+        self.table, self.frequencies = table, []
+
+    def doubler(self, frequency):
+        self.frequencies.append(frequency)
+        return self.table
+
+
+def printed_charge(text):
+    found = [line for line in text.splitlines() if line.startswith("model_q_a35_s12_pc = ")]
+    assert len(found) == 1
+    return float(found[0].split("=")[1])
+
+
+def test_doubler_only_reads_the_row_point(capsys):
+    # 20 pC/V over the 1.25 V above 0.5 V, less 12 pC at 1.2 V
+    runner = StubRunner(doubler_table())
+    bench.report_doubler(runner)
+    assert printed_charge(capsys.readouterr().out) == pytest.approx(13.0, abs=1e-3)
+    assert runner.frequencies == [bench.DOUBLER_FREQUENCY]
+
+
+def test_doubler_only_reads_store_and_swing_apart(capsys):
+    # the same numbers with the axes' roles swapped give another charge
+    bench.report_doubler(StubRunner(doubler_table(lambda a, s: 10e-12 * a + 30e-12 * s)))
+    assert printed_charge(capsys.readouterr().out) == pytest.approx(53.5, abs=1e-3)
+    bench.report_doubler(StubRunner(doubler_table(lambda a, s: 30e-12 * a + 10e-12 * s)))
+    assert printed_charge(capsys.readouterr().out) == pytest.approx(64.5, abs=1e-3)
+
+
+def test_doubler_only_agrees_with_the_whole_model():
+    table = doubler_table()
+    assert model.Doubler.from_dict(table).charge_a35_s12() == pytest.approx(13e-12)
+    assert model.Doubler.from_dict(table).at(1.75, 1.2)[0] == pytest.approx(13e-12)
+
+
+def test_doubler_only_fails_below_the_row_point():
+    with pytest.raises(model.ModelError):
+        bench.report_doubler(StubRunner(doubler_table(levels=[0.0, 0.5, 1.0])))
+
+
+@pytest.mark.parametrize("garble", [
+    lambda table: table.pop("charge_c"),
+    lambda table: table.update(charge_c=table["charge_c"][:2]),
+    lambda table: table.update(store_v=[1.2, 0.6, 0.0]),
+    lambda table: table.update(frequency_hz="fast"),
+])
+def test_doubler_only_refuses_a_garbled_run(garble):
+    table = doubler_table()
+    garble(table)
+    with pytest.raises(model.ModelError):
+        bench.report_doubler(StubRunner(table))
+
+
+def test_doubler_only_exits_non_zero(monkeypatch, tmp_path, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert bench.main(["--doubler-only"]) == 1
+
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.setenv(name, str(tmp_path))
+    table = doubler_table()
+    table.pop("harmonic_a")
+    monkeypatch.setattr(bench, "Runner", lambda *args: StubRunner(table))
+    assert bench.main(["--doubler-only"]) == 1
+    assert "model_q_a35_s12_pc" not in capsys.readouterr().out
+
+    monkeypatch.setattr(bench, "Runner", lambda *args: StubRunner(doubler_table()))
+    assert bench.main(["--doubler-only"]) == 0
+    assert printed_charge(capsys.readouterr().out) == pytest.approx(13.0, abs=1e-3)

@@ -14,6 +14,7 @@ CORNERS = ("ss_hot", "ff_cold", "sf_cold", "sf_hot", "fs_cold", "fs_hot", "ss_rc
 BLOCKS = ("switch_dc", "gate_rest", "doubler_q", "clamp_iv", "ref_startup", "monitor_trip",
           "monitor_iq")
 CHARGES = ("charge_p100", "charge_m100")
+TOP = ("charge_p150", "stress_p200", "stress_m200")
 LOW_CORNERS = ("sf_hot", "fs_hot", "ff_rc_high")
 TRACKED = ("design", "benches", "tools", "signoff", "layout", "Makefile")
 FIGURES = r"[a-z_0-9]+=[-+.e0-9]+(, [a-z_0-9]+=[-+.e0-9]+)*"
@@ -24,7 +25,7 @@ class CrossedError(Exception):
 
 
 def runs():
-    return [(bench, corner) for bench in BLOCKS + CHARGES
+    return [(bench, corner) for bench in BLOCKS + CHARGES + TOP
             for corner in (LOW_CORNERS if bench in CHARGES else CORNERS)]
 
 
@@ -175,7 +176,8 @@ def preamble(config_path, config, rows, made_by):
         "does the reverse, so sf is the corner with fast NMOS. Komkick has no supply pin, so the "
         "low supply is the smallest locked input, and charge_p100 and charge_m100 run at the hot "
         f"corners where at least one device type is fast ({' '.join(LOW_CORNERS)}). Fast and hot "
-        "with res and cap low at +/-100 mV is the locked ff_hot, which CI runs. The low end of "
+        "with res and cap low at +/-100 mV is the locked ff_hot, which CI runs. The +150 mV "
+        "start-up and the +/-200 mV device ratings run at every crossing. The low end of "
         "STORE is inside the block benches, at 0.6 V in doubler_q and on the ramps from 0 V of "
         "ref_startup and monitor_trip.",
         "",
@@ -243,7 +245,7 @@ def main(argv=None):
         config = read_config(arguments.config)
         if not arguments.tables:
             check_layout(config["library"]["cells"], arguments.layout, arguments.layout_script)
-        rows = read_rows(arguments.limits or default_limits(), BLOCKS + CHARGES)
+        rows = read_rows(arguments.limits or default_limits(), BLOCKS + CHARGES + TOP)
         head = preamble(arguments.config, config, rows, commit())
         if arguments.tables:
             print(head, end="")

@@ -26,6 +26,9 @@ STORE_CAPACITANCE = 10e-9
 STORE_RESISTANCE = 20e6
 TARGET = 0.9
 DOUBLER_STORE = (0.0, 0.15, 0.3, 0.45, 0.6, 0.75, 0.9, 1.05, 1.2)
+# The short doubler run has no stage run to find the mode, so it drives SEC at the
+# loop's frequency at full swing. The charge a cycle moves little over 112 to 115 kHz.
+DOUBLER_FREQUENCY = 114.1e3
 KICK_LINEAR = 0.05
 HARMONIC = 0.08
 LOWEST = 0.005
@@ -331,6 +334,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--ngspice", default="ngspice")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--doubler-only", action="store_true",
+                        help="run the doubler's block run alone and print its charge a cycle")
     arguments = parser.parse_args(argv)
     try:
         header = os.environ.get("SIGNOFF_HEADER")
@@ -340,11 +345,19 @@ def main(argv=None):
             raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
         runner = Runner(Path(header).resolve(), Path(netlist).resolve(), Path(folder).resolve(),
                         arguments.ngspice)
-        report(runner, arguments.jobs)
+        if arguments.doubler_only:
+            report_doubler(runner)
+        else:
+            report(runner, arguments.jobs)
     except (BenchError, model.ModelError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     return 0
+
+
+def report_doubler(runner, frequency=DOUBLER_FREQUENCY):
+    doubler = model.Doubler.from_dict(runner.doubler(frequency))
+    print(f"model_q_a35_s12_pc = {doubler.charge_a35_s12() * 1e12:.6g}")
 
 
 def report(runner, jobs):

@@ -28,6 +28,12 @@ name = "charge_p100_deaths"
 figure = "charge_p100.loop_deaths"
 max = 0
 
+[[spec]]
+name = "rating_5v_m200"
+figure = "stress_m200.v5v_peak_v"
+max = 5.5
+unit = "V"
+
 # not a bench of the crossed corners, so left out
 [[spec]]
 name = "switch_area"

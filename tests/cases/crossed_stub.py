@@ -14,6 +14,9 @@ LINES = {
     "monitor_iq": "istore=-1.4327e-08, iq_na=14.327",
     "charge_p100": "t_store_0v5_ms=2.1492, loop_deaths=0",
     "charge_m100": "t_store_0v5_ms=2.1705, loop_deaths=0",
+    "charge_p150": "store_peak_v=1.2812, t_enable_ms=5.7296, store_at_enable_v=1.0712, loop_deaths=0",
+    "stress_p200": "v1v8_peak_v=1.5207, v5v_peak_v=4.4213, store_peak_v=1.5207, loop_deaths=0",
+    "stress_m200": "v1v8_peak_v=1.4822, v5v_peak_v=4.5611, store_peak_v=1.4822, loop_deaths=0",
 }
 
 arguments = sys.argv[1:]
