@@ -252,13 +252,13 @@ The first build was then read as a designer reads it, netlists and waveforms at 
    * - D13
      - The doubler gives 21.7 pC at fs and 70 C, because the well PNP takes 13 pC a cycle and the drawn D2 has half the schematic's STORE junction.
      - minor
-     - None yet. Listed in the pending list, with the mend in the note on the doubler at the skewed corners.
-     - ``make crossed``, and charge_p150 at fs_hot still meets its rows (EN at 5.73 ms).
+     - D2 drawn with STORE on both outer diffusions (5.8 um2, as the schematic had it) and 16 pump units of 30 um (28.6 pF). Note on the doubler at the skewed corners.
+     - doubler_charge in the kk_doubler configuration, which carries the eight crossings as corners: 29.1 to 42.9 pC at all eleven, least at ss_rc_low (extracted). charge_p150 at fs_hot asserts EN at 4.40 ms. At -100 mV there STORE reaches 1.045 V, short of the monitor's 1.059 V trip (pending).
    * - D14
      - The clamp holds STORE at 1.714 V with 15 uA at fs and 0 C.
      - minor
-     - None yet. Listed in the pending list, with the mend in the note on the clamp at the skewed corners.
-     - ``make crossed``, and stress_p200 at fs_cold peaks at 1.521 V.
+     - Both devices 4.0 um wide. Note on the clamp at the skewed corners.
+     - clamp_store_15ua in the kk_clamp configuration at all eleven corners: at most 1.697 V, at fs_cold (extracted). charge_p150 at sf_hot still reaches 1.260 V in 8 ms.
    * - D15
      - The model's first cut, linear in V_PRI and with a pure sine on the doubler, was 9.6, 10.6 and 7.8 % fast at tt, ss_cold and ff_hot.
      - minor

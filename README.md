@@ -8,14 +8,14 @@ Komkick is a battery-less kick-start IP in SKY130 for the thermoelectric harvest
          |               |       (off-chip,                  |              +-- two PMOS to VSS
          |            M_sw <-- G  two-mode BVD)              +-- PMOS keeper to VSS
          |         (native, 300 um)                          |
-        VSS              VSS                                 +--[C_pump 25p]-- P --D2--> STORE --+-- kk_clamp
+        VSS              VSS                                 +--[C_pump 29p]-- P --D2--> STORE --+-- kk_clamp
                                                                                D1 from VSS        +-- 10 nF || 20 Mohm (off-chip)
                                                                                                   +-- kk_iref --> kk_monitor --> EN (1 pF)
 ```
 
 A positive input runs the loop on the PT's second mode near 114 kHz, and a negative one on its first mode near 61 kHz, close to each mode's anti-resonance, because the two modes couple to the secondary with opposite sign. The switch gate is AC-coupled and biased by two 5 V PMOS pseudo-resistors. One holds G above about -1.2 V so that the class C bias can never hold the switch off (`doc/notes/gate-bias-squegging.md`), and the other leaks from about +0.2 V and clamps G's positive peaks, so that G's mean can't drift up at small swing (`doc/notes/gate-bias-dead-band.md`). At +150 mV G's mean sits near -0.26 V and the switch is off for about half of the cycle.
 
-The whole IP is drawn. Every leaf is a cell of `layout/komkick.tcl`, and `komkick_core` is their assembly, 655 by 162 um. The datasheet for an integrator, with the main curves, is `doc/datasheet.md`.
+The whole IP is drawn. Every leaf is a cell of `layout/komkick.tcl`, and `komkick_core` is their assembly, 688 by 162 um. The datasheet for an integrator, with the main curves, is `doc/datasheet.md`.
 
 ![komkick_core](doc/komkick_core.png)
 
@@ -108,11 +108,11 @@ SEC can't have an ordinary pad. Its diodes would go to VSS and STORE, the only r
 |---|---|---|
 | kk_switch | 40.0 x 70.8 | 2,832 |
 | kk_gatebias | 48.2 x 20.4 | 983 |
-| kk_doubler | 233.1 x 88.3 | 20,572 |
-| kk_clamp | 3.8 x 5.6 | 21 |
+| kk_doubler | 266.2 x 88.3 | 23,490 |
+| kk_clamp | 3.8 x 6.0 | 23 |
 | kk_iref | 137.9 x 123.4 | 17,020 |
 | kk_monitor | 147.2 x 130.0 | 19,138 |
-| komkick_core | 655.1 x 162.0 | 106,116 |
+| komkick_core | 688.2 x 162.0 | 111,478 |
 
 Each leaf and the core have a configuration of kind analog in `signoff/` with zero DRC errors, an LVS match and one row of the block alone. D2's vertical well PNP is not extracted by Magic, so it sits in `komkick`, one level above the drawn core, in every simulation. The matched sets of the reference and the monitor are drawn common-centroid with dummies from unit devices (`doc/notes/core-layout.md`).
 

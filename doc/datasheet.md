@@ -1,6 +1,6 @@
 # Komkick datasheet
 
-Komkick starts a thermoelectric harvester chip from nothing. It takes a thermoelectric generator (TEG) of tens of millivolts, of either polarity, charges an off-chip storage capacitor and asserts EN once the storage node (STORE) passes about 0.92 V. It needs no battery, no supply pin, no switching matrix and no magnetic part. The IP is drawn in SKY130 and measures 655 by 162 um.
+Komkick starts a thermoelectric harvester chip from nothing. It takes a thermoelectric generator (TEG) of tens of millivolts, of either polarity, charges an off-chip storage capacitor and asserts EN once the storage node (STORE) passes about 0.92 V. It needs no battery, no supply pin, no switching matrix and no magnetic part. The IP is drawn in SKY130 and measures 688 by 162 um.
 
 A normally-on native NMOS and an off-chip Rosen piezoelectric transformer (PT) form an oscillator that runs at the PT's resonance. Because the switch conducts at zero gate bias, a step of either sign on VIN rings the PT and starts the loop. A positive input runs on the PT's second mode, near its parallel resonance of 114 kHz, and a negative input on its first mode, near 61 kHz. A Dickson doubler rectifies the PT secondary (SEC) into STORE, a two-device shunt clamp bounds STORE near 1.5 V, and a nanoamp reference and monitor, fed from STORE alone, assert EN at the rising trip and release it about 40 to 90 mV lower, depending on the corner.
 
@@ -13,7 +13,7 @@ For example, after a +150 mV step behind 10 ohm at 27 C, STORE passes 0.9 V afte
  --/\/\--+--[R_feed 48]--+----> PT primary    PT secondary -+--[C_c 0.8p]--+ G
          |               |      (off-chip)                  |              +-- kk_gatebias to VSS
          |            M_sw <-- G                            |
-         |         (kk_switch, native, 300 um)              +--[C_pump 25p]-- P --D2--> STORE --+-- kk_clamp
+         |         (kk_switch, native, 300 um)              +--[C_pump 29p]-- P --D2--> STORE --+-- kk_clamp
         VSS              VSS                                   kk_doubler, D1 from VSS          +-- C_STORE 10 nF || 20 Mohm (off-chip)
                                                                                                 +-- kk_iref --> kk_monitor --> EN (1 pF)
 ```
@@ -22,7 +22,7 @@ For example, after a +150 mV step behind 10 ohm at 27 C, STORE passes 0.9 V afte
 |---|---|
 | kk_switch | Native NMOS switch M_sw (nfet_03v3_nvt, 300 um, L = 0.5 um) and the 48 ohm poly feed resistor R_feed from VIN to PRI |
 | kk_gatebias | 0.8 pF MIM coupling capacitor from SEC to G and two 5 V PMOS pseudo-resistors that bias G, one holding it above about -1.2 V and one clamping its positive peaks |
-| kk_doubler | 25 pF MIM pump capacitor, D1 from VSS to P and D2 from P to STORE, diode-connected 5 V NMOS, D2 in an isolated p-well |
+| kk_doubler | 28.6 pF MIM pump capacitor, D1 from VSS to P and D2 from P to STORE, diode-connected 5 V NMOS, D2 in an isolated p-well |
 | kk_clamp | Two stacked diode-connected nfet_01v8 from STORE to VSS |
 | kk_iref | Self-cascode subthreshold current reference with start-up, about 2.8 nA a branch at 27 C |
 | kk_monitor | Hysteretic voltage monitor that drives EN from STORE |
@@ -215,11 +215,11 @@ Over the last millisecond of the +150 mV run, the stage puts 7.4, 7.5 and 6.5 uW
 |---|---|---|---|
 | kk_switch | 40.0 | 70.8 | 2,832 |
 | kk_gatebias | 48.2 | 20.4 | 983 |
-| kk_doubler | 233.1 | 88.3 | 20,572 |
-| kk_clamp | 3.8 | 5.6 | 21 |
+| kk_doubler | 266.2 | 88.3 | 23,490 |
+| kk_clamp | 3.8 | 6.0 | 23 |
 | kk_iref | 137.9 | 123.4 | 17,020 |
 | kk_monitor | 147.2 | 130.0 | 19,138 |
-| komkick_core (the whole IP) | 655.1 | 162.0 | 106,116 |
+| komkick_core (the whole IP) | 688.2 | 162.0 | 111,478 |
 
 These are the bounding boxes of the cells that `make layout` draws into `build/layout`, read from the GDS with KLayout's Python module. The pads and the routes out to them are the harvester chip's and are not included.
 

@@ -24,11 +24,29 @@ At fs_cold and ss_rc_low the loss is the plain one. The diodes drop more (P swin
 
 charge_p150 at fs_hot on the extracted leaves still meets its rows (STORE 1.28 V in 8 ms, EN at 5.73 ms with STORE at 1.07 V, from `signoff sim` of a scratch configuration with the fs_hot corner, not kept). EN comes 2.7 ms later than at tt (3.02 ms extracted), and STORE passes 0.9 V at 4.48 ms. charge_p100 and charge_m100 at fs_hot pass 0.5 V at 3.30 and 4.01 ms (`make crossed`).
 
-## What we would change
+## The change
 
-Two changes, both tried only on schematic copies so far:
+We made both changes of the schematic copies. D2 is drawn with STORE on its two outer diffusions (5.8 um2) and P on the shared one (2.9 um2), and the schematic gives it the drawn areas. C_pump is 16 units of 30 um in an 8 x 2 array (28.6 pF), which makes the doubler 33 um wider. D2's well is unchanged, so the PNP keeps its multiplier.
 
-1. Draw D2 with its STORE diffusions on the outside and the shared one on P, which gives the STORE side the schematic's 5.8 um2.
-2. Two more C_pump units (16 units, 28.6 pF).
+doubler_charge then holds at all eleven corners (`signoff run signoff/kk_doubler.toml`, extracted doubler, with the eight crossings as corners of that configuration):
 
-With both, the 3.5 V, 1.2 V point gives 30.9 pC at fs_hot, 28.6 pC at fs_cold, 27.8 pC at ss_rc_low and 34.0 pC at tt (a schematic copy with 16 units, whose D2 already has the 5.8 um2 that the first change would draw). A D2 of twice the width, with the PNP scaled to twice the well, gave 21.5 pC at fs_hot against 20.6 pC, so a wider D2 alone helps little. The larger pump loads SEC more, so the charge and stress benches must be rerun at every corner before the layout is changed.
+| Corner | Charge a cycle |
+|---|---|
+| tt | 35.5 pC |
+| ss_cold | 36.4 pC |
+| ff_hot | 33.8 pC |
+| ss_hot | 38.3 pC |
+| ff_cold | 33.0 pC |
+| sf_cold | 39.4 pC |
+| sf_hot | 42.1 pC |
+| fs_cold | 29.9 pC |
+| fs_hot | 32.3 pC |
+| ss_rc_low | 29.1 pC |
+| ff_rc_high | 42.9 pC |
+
+The extracted doubler gives about 1.5 pC more than the schematic copies did (32.3 against 30.9 pC at fs_hot, 29.1 against 27.8 pC at ss_rc_low). The P bar and the plate strips add 1.3 pF from P to SEC in parallel with C_pump, which the schematic doesn't hold. The least margin is now at ss_rc_low, where the MIM is at its low end.
+
+On the whole IP with the extracted leaves, charge_p150 at fs_hot now asserts EN after 4.40 ms with STORE at 1.08 V, and STORE reaches 1.35 V in 8 ms, against 5.73 ms and 1.28 V before (`signoff sim tools/crossed_corners.toml charge_p150 --corner fs_hot,sf_hot`). That is within the 5.6 ms that the plan asks of the crossings. charge_m100 at fs_hot passes 0.5 V after 3.09 ms against 4.01 ms, and STORE reaches 1.045 V in 8 ms against 0.87 V. EN is still not asserted there within 8 ms, because the monitor's rising trip at fs_hot is 1.059 V (note on the monitor at the skewed corners), so that case now waits on the monitor alone.
+
+The larger pump loads SEC more, and the device ratings came down rather than up. At the three locked corners stress_p200 peaks at 4.06, 4.17 and 3.85 V on the 5 V devices and stress_m200 at 4.31, 4.43 and 4.07 V, about 0.1 V below the 14-unit doubler's (`signoff sim signoff/komkick.toml stress_p200 --corner tt,ss_cold,ff_hot`, extracted).
+
