@@ -253,7 +253,7 @@ The first build was then read as a designer reads it, netlists and waveforms at 
      - The doubler gives 21.7 pC at fs and 70 C, because the well PNP takes 13 pC a cycle and the drawn D2 has half the schematic's STORE junction.
      - minor
      - D2 drawn with STORE on both outer diffusions (5.8 um2, as the schematic had it) and 16 pump units of 30 um (28.6 pF). Note on the doubler at the skewed corners.
-     - doubler_charge in the kk_doubler configuration, which carries the eight crossings as corners: 29.1 to 42.9 pC at all eleven, least at ss_rc_low (extracted). charge_p150 at fs_hot asserts EN at 4.40 ms. At -100 mV there STORE reaches 1.045 V, short of the monitor's 1.059 V trip (pending).
+     - doubler_charge in the kk_doubler configuration, which carries the eight crossings as corners: 29.1 to 42.9 pC at all eleven, least at ss_rc_low (extracted), where the schematic gives 27.8 pC. charge_p150 at fs_hot asserts EN at 4.40 ms. At -100 mV there STORE reaches 1.045 V, short of the monitor's 1.059 V trip (pending).
    * - D14
      - The clamp holds STORE at 1.714 V with 15 uA at fs and 0 C.
      - minor

@@ -56,17 +56,17 @@ Rows of our own, held at every corner:
 
 The temperature rows run the monitor at tt at 0 and 70 C, nominal. The rising trip is 0.891 and 0.949 V on the schematic and 0.899 and 0.955 V extracted, and the falling trip 0.835 and 0.904 V on the schematic and 0.823 and 0.896 V extracted. The falling trip at tt and 0 C is the one with the least room. Over 200 samples of the extracted monitor it reaches down to 0.795 V, and 3 of the 200 release EN below 0.8 V (`make mismatch`), so that case stands in the pending list. At the three locked corners all 200 samples hold, the least falling trip being 0.810 V at ss_cold.
 
-The +150 mV run at tt puts 7.4 uW into the PT, with the switch off for 52% of the cycle and G at a mean of -0.26 V (charge_p150, extracted). EN takes 374 us at tt, 513 us at ss_cold and 190 us at ff_hot to rise from 0.2 V to 90% of STORE (en_rise_us of charge_p150, extracted), because it is pulled up by one reference branch. A CMOS gate on EN therefore carries crossover current for that long, and a load that can't stand that should follow EN with a Schmitt trigger.
+The +150 mV run at tt puts 7.2 uW into the PT, with the switch off for 51% of the cycle and G at a mean of -0.26 V (charge_p150, extracted). EN takes 374 us at tt, 512 us at ss_cold and 190 us at ff_hot to rise from 0.2 V to 90% of STORE (en_rise_us of charge_p150, extracted), because it is pulled up by one reference branch. A CMOS gate on EN therefore carries crossover current for that long, and a load that can't stand that should follow EN with a Schmitt trigger.
 
 The smallest input that charges STORE past 0.3 V in 8 ms is +35 mV and -30 mV at every corner (`make minstart`, schematic, `doc/results/minstart.md`). Behind 3.3 kohm the stage sees only about 6 mV, so that stretch row is missed (`doc/notes/start-behind-3k3.md`).
 
-The assembly's own configuration, `signoff/komkick_core.toml`, runs the +150 mV start-up on the whole extracted core, its wiring included. EN is asserted after 2.94, 3.00 and 3.32 ms at tt, ss_cold and ff_hot. The core is extracted with capacitance only there, so R_feed is its 42.2 ohm body without the contact heads. The same run on the core extracted with resistance, which takes about 80 min and runs outside CI (`make core-rc`, `doc/results/core-rc.md`), asserts EN after 3.04 ms at tt against 2.94 ms, and STORE passes 0.9 V after 2.64 ms.
+The assembly's own configuration, `signoff/komkick_core.toml`, runs the +150 mV start-up on the whole extracted core, its wiring included. EN is asserted after 2.85, 2.94 and 3.12 ms at tt, ss_cold and ff_hot. The core is extracted with capacitance only there, so R_feed is its 42.2 ohm body without the contact heads. The same run on the core extracted with resistance, which takes about 80 min and runs outside CI (`make core-rc`, `doc/results/core-rc.md`), asserted EN after 3.04 ms at tt against 2.94 ms with capacitance only, on the 14-unit doubler before version 1.1. It has not been run on the present core.
 
 What is not built yet, and every figure not met, is listed in `signoff/pending`, which CI prints at every run. The review of the plan and of the first build, and what each finding changed, are in `doc/design_review.rst`. Each design failure met so far has a note in `doc/notes/`.
 
 ## Model
 
-`model/komkick_model.py` predicts the start-up and the charge from the PT's two-mode Butterworth-Van Dyke network and from block runs that the model bench (`tools/model_bench.py`, bench `model`) makes at the corner on the same cells as every other row. The start-up comes from the poles of the loop linearised at the input's operating point, and the step seeds the growing mode through the loop's residue. The amplitude comes from describing functions of the stage (switch, gate bias, R_feed, generator and pads, driven at the mode's frequency) and of the doubler, in harmonic balance with the PT. The doubler's charge a cycle, the clamp's and the monitor's currents then integrate STORE. The bench also runs the transistors' +150 mV start-up to 0.9 V itself, and kicked runs of the whole IP at +150 and -100 mV for their small-signal growth.
+`model/komkick_model.py` predicts the start-up and the charge from the PT's two-mode Butterworth-Van Dyke network and from block runs that the model bench (`tools/model_bench.py`, bench `model`) makes at the corner on the same cells as every other row. The start-up comes from the poles of the loop linearised at the input's operating point, and the step seeds the growing mode through the loop's residue. The amplitude comes from describing functions of the stage (switch, gate bias, R_feed, generator and pads, driven at the mode's frequency) and of the doubler, in harmonic balance with the PT. The doubler's charge a cycle, the clamp's and the monitor's currents then integrate STORE. The bench also runs the transistors' +150 mV start-up to 0.9 V itself, and kicked runs of the whole IP at +150 and -100 mV for their small-signal growth. The bench `model_doubler` runs the doubler's block run alone (`tools/model_bench.py --doubler-only`, SEC at 114.1 kHz) and prints the model's charge a cycle, which the row model_doubler_charge and its planted fault read, so that neither needs the whole model bench.
 
 | Figure (model bench, extracted leaves) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -82,8 +82,8 @@ The start-up frequency is the small-signal pole's, pulled above the PT's anti-re
 
 | Fault | Configuration | Caught by |
 |---|---|---|
-| D2's p-well tied to VSS instead of P, in the schematic and the layout script (`tests/faults/d2_body_vss.patch`) | kk_doubler | doubler_charge: 21.8, 19.5 and 24.3 pC a cycle against 27 pC |
-| The same patch | komkick | model_doubler_charge, the model's own charge a cycle: 21.4 pC at tt against 27 pC |
+| D2's p-well tied to VSS instead of P, in the schematic and the layout script (`tests/faults/d2_body_vss.patch`) | kk_doubler | doubler_charge: 24.4, 21.8 and 27.2 pC a cycle at tt, ss_cold and ff_hot against 27 pC, and below 27 pC at 6 of the 11 corners (least 17.7 pC at fs_cold) |
+| The same patch | komkick | model_doubler_charge, the model's own charge a cycle from its doubler run: 24.0, 21.4 and 26.9 pC at tt, ss_cold and ff_hot against 27 pC |
 | The monitor's sense stack on tap_b instead of tap_c (`tests/faults/ladder_tap.patch`) | kk_monitor | enable_low_falling: 0.767 and 0.763 V at tt and ss_cold against 0.8 V |
 | The via2 array of the switch's source strap left out (`tests/faults/switch_strap_via.patch`) | kk_switch | LVS |
 
@@ -122,7 +122,7 @@ D1's source on P goes 0.56 to 0.69 V below VSS every cycle, and its junction to 
 
 `make layout` draws every cell into `build/layout/`, and `make layout-png` redraws the plots in `doc/`. `make charge` runs the +150 mV start-up at tt and prints its figures. `make test` runs the unit tests with pytest, prints the pending list, draws the layout and then runs `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what it needs and calls `make test`. A whole `.ci/run` took 55 min in a fresh clone with an empty HOME on 8 cores that it shared with a release run of `signoff/komkick.toml` and a sweep, most of it in `signoff run signoff/komkick.toml` (44 min for its rows, with the model bench and the ramps on the extracted IP the longest). Alone on the machine the run before the model took 24 min.
 
-Longer runs are make targets that record their results in `doc/results/`, failures too: `make minstart` (smallest starting input, about an hour of CPU), `make mismatch` (200 monitor samples at each corner and at tt at 0 and 70 C, on the extracted monitor), `make substrate` (D1's junction current and the smallest sink that upsets the monitor), `make sweep` (the model beside the transistors from -200 to +200 mV at each corner, about three hours of CPU) and `make crossed` (the block benches at eight crossed corners of process, temperature and passives, and +/-100 mV at the three hot ones, about an hour of CPU). `make datasheet` runs the start-up benches at every corner on the extracted leaves, 200 monitor samples at tt and the monitor's current against STORE, and draws the datasheet's curves into `doc/datasheet/` with the sweep's record. It needs `make layout` and `make sweep` first.
+Longer runs are make targets that record their results in `doc/results/`, failures too: `make minstart` (smallest starting input, about an hour of CPU), `make mismatch` (200 monitor samples at each corner and at tt at 0 and 70 C, on the extracted monitor), `make substrate` (D1's junction current and the smallest sink that upsets the monitor), `make sweep` (the model beside the transistors from -200 to +200 mV at each corner, about three hours of CPU) and `make crossed` (the block benches, the +150 mV start-up and the +/-200 mV ratings at eight crossed corners of process, temperature and passives, and +/-100 mV at the three hot ones, about two and a half hours of CPU). `make datasheet` runs the start-up benches at every corner on the extracted leaves, 200 monitor samples at tt and the monitor's current against STORE, and draws the datasheet's curves into `doc/datasheet/` with the sweep's record. It needs `make layout` and `make sweep` first.
 
 The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, the sign-off command `signoff`, and Python with numpy, pytest and matplotlib (`python3 -m pip install numpy pytest matplotlib`). signoff judges every row at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 

@@ -269,7 +269,6 @@ These items stand open in the pending list of the sign-off. Every one of them is
 | Monitor's falling trip when cold | At tt and 0 C, 3 of 200 mismatch samples of the drawn monitor release EN below 0.8 V (least 0.795 V, see Monitor). At the three corners of the specification every sample holds, the least falling trip being 0.810 V at ss_cold | The falling trip is lowest when cold (0.823 V nominal at tt and 0 C), the drawn monitor releases about 10 mV lower than its schematic, and the falling trip's mismatch sigma there is 11 mV. The rising trip has no room to move up, so the mend must narrow the spread (note on the monitor falling trip when cold) |
 | Substrate current from D1 | No simulation shows what share of D1's junction current reaches the monitor's nodes | SPICE models no substrate. D1's source swings 0.56 to 0.69 V below VSS every cycle, and its junction carries 0.45 to 0.82 uA on average at +150 mV, while 75 to 143 pA drawn from one monitor node moves the rising trip by 20 mV (`make substrate`). The layout rings D1 and the switch with a p+ ring and an n-well collector ring on VSS and places them 390 um from the monitor, which must keep that share below about 1e-4 |
 | Monitor at the skewed corners | At fs and 70 C the rising trip is 1.059 V, above 1.0 V, and the current at 1.0 V is 43.1 nA. At sf and 0 C the falling trip is 0.787 V, and 4 of 30 samples at ff and 0 C fall below 0.8 V | The skewed corners shift the lvt PMOS threshold by about 0.15 V, against 0.09 V at ss and ff. At fs and 70 C the reference's mirror is no longer saturated and its off kick devices leak, so the branch current triples (note on the monitor at the skewed corners) |
-| Doubler at the skewed corners | The doubler's own row gives 21.7, 25.0 and 25.4 pC a cycle at fs and 70 C, fs and 0 C and ss with low resistors and capacitors, against 27 pC. The top-level rows still hold at fs and 70 C | At fs and 70 C more than a third of D2's current goes into the substrate through its well's PNP, and at the other two the diodes drop more or the MIM is at its low end (note on the doubler at the skewed corners) |
-| Clamp at fs and 0 C | The clamp's own row gives 1.714 V at 15 uA, against 1.70 V. STORE peaks at 1.521 V at +200 mV there, well inside the specification's 1.75 V | The kit moves the clamp devices' threshold by 27 mV at fs, against 15 mV at ss, and the two devices in series add their shifts (note on the clamp at the skewed corners) |
+| Enable at -100 mV at fs and 70 C | STORE reaches 1.045 V within 8 ms of a -100 mV step, below that corner's rising trip of 1.059 V, so EN is not asserted (charge_m100, extracted leaves) | The doubler holds its row at every corner, and STORE passes 0.5 V after 3.09 ms. The rising trip at fs and 70 C is the monitor's item above |
 
 The crossed corners (ss at 70 C, ff at 0 C, sf and fs at 0 and 70 C, and ss and ff with the passives the other way) are outside the three that the specification names. They were run once, nominal, by `make crossed`, and are recorded in the crossed-corners results.

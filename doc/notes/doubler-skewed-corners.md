@@ -44,7 +44,7 @@ doubler_charge then holds at all eleven corners (`signoff run signoff/kk_doubler
 | ss_rc_low | 29.1 pC |
 | ff_rc_high | 42.9 pC |
 
-The extracted doubler gives about 1.5 pC more than the schematic copies did (32.3 against 30.9 pC at fs_hot, 29.1 against 27.8 pC at ss_rc_low). The P bar and the plate strips add 1.3 pF from P to SEC in parallel with C_pump, which the schematic doesn't hold. The least margin is now at ss_rc_low, where the MIM is at its low end.
+The schematic gives 34.0, 31.0 and 27.8 pC at tt, fs_hot and ss_rc_low (`signoff sim signoff/kk_doubler.toml doubler_q --corner tt,fs_hot,ss_rc_low --schematic`), 4.5% below the extracted doubler. The extraction holds 1.30 pF from P to SEC besides the 16 MIM units, about 81 fF a unit, which is the metal3 to metal4 overlap of a 30 um plate. The note on the power blocks' layout takes it for Magic counting that overlap again beside the MIM device, so we read the margin on the schematic. The least margin is at ss_rc_low, 0.8 pC on the schematic, where the MIM is at its low end.
 
 On the whole IP with the extracted leaves, charge_p150 at fs_hot now asserts EN after 4.40 ms with STORE at 1.08 V, and STORE reaches 1.35 V in 8 ms, against 5.73 ms and 1.28 V before (`signoff sim tools/crossed_corners.toml charge_p150 --corner fs_hot,sf_hot`). That is within the 5.6 ms that the plan asks of the crossings. charge_m100 at fs_hot passes 0.5 V after 3.09 ms against 4.01 ms, and STORE reaches 1.045 V in 8 ms against 0.87 V. EN is still not asserted there within 8 ms, because the monitor's rising trip at fs_hot is 1.059 V (note on the monitor at the skewed corners), so that case now waits on the monitor alone.
 
