@@ -25,16 +25,16 @@ The extracted figures are from `signoff run signoff/komkick.toml`, in which ever
 
 | Row | Limit | tt, schematic | tt, extracted | ss_cold (0 C), schematic | ss_cold, extracted | ff_hot (70 C), schematic | ff_hot, extracted |
 |---|---|---|---|---|---|---|---|
-| STORE past 0.5 V after +100 mV | at most 8 ms | 2.02 ms | 2.16 ms | 2.11 ms | 2.28 ms | 2.10 ms | 2.22 ms |
-| STORE past 0.5 V after -100 mV | at most 8 ms | 2.49 ms | 2.42 ms | 2.33 ms | 2.27 ms | 2.82 ms | 2.76 ms |
-| STORE within 8 ms of +150 mV | at least 1.2 V | 1.39 V | 1.40 V | 1.47 V | 1.47 V | 1.29 V | 1.29 V |
-| EN asserted after +150 mV | at most 8 ms | 3.02 ms | 3.02 ms | 3.10 ms | 3.09 ms | 3.35 ms | 3.39 ms |
-| STORE when EN is first asserted | at least 0.8 V | 0.99 V | 1.00 V | 1.04 V | 1.05 V | 0.99 V | 0.99 V |
-| 1.8 V device peak, +200 mV | at most 1.95 V | 1.42 V | 1.42 V | 2.19 V (see below) | 1.50 V | 1.32 V | 1.32 V |
-| 1.8 V device peak, -200 mV | at most 1.95 V | 1.40 V | 1.40 V | 1.83 V (see below) | 1.48 V | 1.30 V | 1.29 V |
-| 5 V and native device peak, +200 mV | at most 5.5 V | 4.16 V | 4.18 V | 4.26 V | 4.28 V | 3.95 V | 3.97 V |
-| 5 V and native device peak, -200 mV | at most 5.5 V | 4.98 V | 4.43 V | 4.96 V | 4.56 V | 4.82 V | 4.18 V |
-| STORE peak, +200 / -200 mV | at most 1.75 V | 1.42 / 1.40 V | 1.42 / 1.40 V | 1.50 / 1.48 V | 1.50 / 1.48 V | 1.32 / 1.30 V | 1.32 / 1.29 V |
+| STORE past 0.5 V after +100 mV | at most 8 ms | 2.02 ms | 2.24 ms | 2.11 ms | 2.39 ms | 2.10 ms | 2.23 ms |
+| STORE past 0.5 V after -100 mV | at most 8 ms | 2.49 ms | 2.32 ms | 2.33 ms | 2.22 ms | 2.82 ms | 2.58 ms |
+| STORE within 8 ms of +150 mV | at least 1.2 V | 1.39 V | 1.39 V | 1.47 V | 1.46 V | 1.29 V | 1.28 V |
+| EN asserted after +150 mV | at most 8 ms | 3.02 ms | 2.94 ms | 3.10 ms | 3.05 ms | 3.35 ms | 3.19 ms |
+| STORE when EN is first asserted | at least 0.8 V | 0.99 V | 1.00 V | 1.04 V | 1.05 V | 0.99 V | 1.00 V |
+| 1.8 V device peak, +200 mV | at most 1.95 V | 1.42 V | 1.41 V | 2.19 V (see below) | 1.49 V | 1.32 V | 1.31 V |
+| 1.8 V device peak, -200 mV | at most 1.95 V | 1.40 V | 1.39 V | 1.83 V (see below) | 1.47 V | 1.30 V | 1.28 V |
+| 5 V and native device peak, +200 mV | at most 5.5 V | 4.16 V | 4.06 V | 4.26 V | 4.17 V | 3.95 V | 3.85 V |
+| 5 V and native device peak, -200 mV | at most 5.5 V | 4.98 V | 4.31 V | 4.96 V | 4.43 V | 4.82 V | 4.07 V |
+| STORE peak, +200 / -200 mV | at most 1.75 V | 1.42 / 1.40 V | 1.41 / 1.39 V | 1.50 / 1.48 V | 1.49 / 1.47 V | 1.32 / 1.30 V | 1.31 / 1.28 V |
 | Monitor rising trip | 0.8 to 1.0 V | 0.911 V | 0.907 to 0.935 V | 0.916 V | 0.915 to 0.942 V | 0.956 V | 0.948 to 0.994 V |
 | Monitor falling trip | at least 0.8 V | 0.860 V | 0.837 to 0.868 V | 0.854 V | 0.826 to 0.862 V | 0.917 V | 0.901 to 0.949 V |
 | Monitor and reference current at 1.0 V | at most 40 nA, at tt | 13.3 nA | 13.3 nA | | | | |
@@ -43,7 +43,7 @@ The extracted figures are from `signoff run signoff/komkick.toml`, in which ever
 | Stretch: SEC swing ratio at +50 mV | at least 1 | 1.38 | 1.37 | | | | |
 | Stretch: SEC swing ratio behind 3.3 kohm at +200 mV | at least 1 | 0 | 0 | | | | |
 
-The extracted monitor figures span the 30 mismatch samples of each corner. The schematic's are nominal, from `doc/results/monitor-corners.md` at tt and from the schematic run above at the other two corners. On the schematic at ss_cold, a node inside the reference's series stack jumps above STORE before the reference starts, which no physical path allows, and the extracted reference does not show it (`doc/notes/iref-stack-node.md`). The binding rows are judged on the extracted leaves.
+The extracted columns of the charge and stress rows are from version 1.1's doubler (16 pump units) and clamp (4.0 um), run as `signoff sim signoff/komkick.toml BENCH --corner tt,ss_cold,ff_hot -j 2`. Their schematic columns, and the ramps, were last run on the 14-unit doubler and the 3.6 um clamp. At +100 mV, where SEC's swing is smallest, the larger pump passes 0.5 V 0.01 to 0.11 ms later than the old one did, and at -100 and +150 mV it is faster. The extracted monitor figures span the 30 mismatch samples of each corner. The schematic's are nominal, from `doc/results/monitor-corners.md` at tt and from the schematic run above at the other two corners. On the schematic at ss_cold, a node inside the reference's series stack jumps above STORE before the reference starts, which no physical path allows, and the extracted reference does not show it (`doc/notes/iref-stack-node.md`). The binding rows are judged on the extracted leaves.
 
 Rows of our own, held at every corner:
 

@@ -32,3 +32,5 @@ Both devices are now 4.0 um wide. clamp_iv on the extracted clamp, with the eigh
 | fs_hot | 1.625 V | 0.31 uA |
 
 ss_rc_low and ff_rc_high read the same as ss_cold and ff_hot, because the clamp holds no resistor or capacitor. fs_cold keeps only 3 mV below the 1.70 V bound, so a lot near fs and 0 C leaves little room for mismatch at 15 uA. At 4.5 um sf_hot would leak 1.62 uA, so we stopped at 4.0 um.
+
+On the whole IP with the extracted leaves and the 16-unit doubler, charge_p150 at sf_hot still reaches 1.260 V in 8 ms, against 1.272 V with the narrower clamp and the 14-unit doubler, and asserts EN after 2.67 ms (`signoff sim tools/crossed_corners.toml charge_p150 --corner fs_hot,sf_hot`). At fs_cold, stress_p200 peaks STORE and the 1.8 V devices at 1.514 V and the 5 V devices at 4.32 V, and stress_m200 at 1.493 and 4.52 V (`signoff sim tools/crossed_corners.toml stress_p200 --corner fs_cold`, and the same for stress_m200).
