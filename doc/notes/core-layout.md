@@ -75,3 +75,7 @@ The last column replaced the estimated wire loads in komkick, which were 0.5 pF 
 ## Not done yet
 
 The assembly is long and low because every unit device keeps its own guard ring. Shared rings would roughly halve the reference and the monitor. No planted fault has been run on the drawn reference or monitor, and the assembly has not been run with mismatch.
+
+## Version 1.1
+
+The wider doubler moved the clamp, the reference and the monitor 33.1 um to the right, and the core is now 688.2 x 162.0 um. The STORE and VSS buses grew with them. The wiring on STORE is 58.6 fF, against 55.4 fF before, which the 60 fF in komkick still covers, and the other nets' wiring is unchanged (extracted core less the extracted leaves, from `signoff extract`). `signoff run signoff/komkick_core.toml` passes DRC and LVS and asserts EN after 2.85, 2.94 and 3.12 ms at tt, ss_cold and ff_hot, in 6 min 34 s on two cores.

@@ -61,3 +61,7 @@ The row holds the architecture's 27 pC at 1.2 V. At 4 V peak to peak every corne
 ## Adding a cell
 
 A cell is one proc named after it, which starts with `start NAME`, places its devices with `device INSTANCE GENERATOR X Y PARAMETERS`, paints with `rect`, `ring`, `collector` and `stack`, labels each port with `pin`, and ends with `finish NAME`. `origin X Y` moves the coordinates, so that a device's wiring can be drawn in the device's own. The proc is called inside the `catch` at the end of the script, so that an error stops `make layout` with a non-zero exit. Note that a generated device's contacts move its origin, so the generated cell's coordinates must be read again (from its GDS) after a change of its parameters. A block of unit devices calls `units` with its rows instead, which reads the devices from the schematic (see the note on the core layout).
+
+## Version 1.1
+
+C_pump is now an 8 x 2 array, one column more at the right end, and D2's two outer diffusions are STORE with the shared one on P (note on the doubler at the skewed corners), so kk_doubler is 266.2 x 88.3 um. D2's wells are as before. The clamp devices are 4.0 um wide, and kk_clamp is 3.8 x 6.0 um (note on the clamp at the skewed corners). Both cells are DRC clean and match LVS (`signoff run signoff/kk_doubler.toml` and `signoff run signoff/kk_clamp.toml`). The extracted doubler holds 1.30 pF from P to SEC, the same 81 fF a unit as the 14-unit array.
