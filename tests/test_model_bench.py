@@ -1,5 +1,6 @@
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -210,3 +211,15 @@ def test_doubler_only_exits_non_zero(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(bench, "Runner", lambda *args: StubRunner(doubler_table()))
     assert bench.main(["--doubler-only"]) == 0
     assert printed_charge(capsys.readouterr().out) == pytest.approx(13.0, abs=1e-3)
+
+
+def test_doubler_row_and_its_fault_read_the_short_run():
+    config = tomllib.loads((ROOT / "signoff" / "komkick.toml").read_text())
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    rows = {row["name"]: row for row in config["spec"]}
+    faults = {fault["name"]: fault for fault in config["fault"]}
+    assert benches["model_doubler"]["command"].split()[1:] == ["tools/model_bench.py",
+                                                               "--doubler-only"]
+    assert benches["model_doubler"]["cell"] == ["kk_doubler"]
+    assert rows["model_doubler_charge"]["figure"] == "model_doubler.model_q_a35_s12_pc"
+    assert faults["d2_body_vss_model"]["fails"] == "spec:model_doubler_charge"
