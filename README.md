@@ -39,7 +39,7 @@ The extracted figures are from `signoff run signoff/komkick.toml`, in which ever
 | Monitor falling trip | at least 0.8 V | 0.860 V | 0.837 to 0.868 V | 0.854 V | 0.826 to 0.862 V | 0.917 V | 0.901 to 0.949 V |
 | Monitor and reference current at 1.0 V | at most 40 nA, at tt | 13.3 nA | 13.3 nA | | | | |
 | Reference current 10 ms after STORE rises | at least 1 nA | 2.84 nA | 2.84 nA | 2.04 nA | 2.04 nA | 6.34 nA | 6.34 nA |
-| Model time to 0.9 V at +150 mV against the transistors | at most 15 % | | 3.9 % | | 3.5 % | | 3.4 % |
+| Model time to 0.9 V at +150 mV against the transistors | at most 15 % | | 2.6 % | | 1.2 % | | 2.9 % |
 | Stretch: SEC swing ratio at +50 mV | at least 1 | 1.38 | 1.37 | | | | |
 | Stretch: SEC swing ratio behind 3.3 kohm at +200 mV | at least 1 | 0 | 0 | | | | |
 
@@ -66,14 +66,14 @@ What is not built yet, and every figure not met, is listed in `signoff/pending`,
 
 ## Model
 
-`model/komkick_model.py` predicts the start-up and the charge from the PT's two-mode Butterworth-Van Dyke network and from block runs that the model bench (`tools/model_bench.py`, bench `model`) makes at the corner on the same cells as every other row. The start-up comes from the poles of the loop linearised at the input's operating point, and the step seeds the growing mode through the loop's residue. The amplitude comes from describing functions of the stage (switch, gate bias, R_feed, generator and pads, driven at the mode's frequency) and of the doubler, in harmonic balance with the PT. The doubler's charge a cycle, the clamp's and the monitor's currents then integrate STORE. The bench also runs the transistors' +150 mV start-up to 0.9 V itself, and kicked runs of the whole IP at +150 and -100 mV for their small-signal growth. The bench `model_doubler` runs the doubler's block run alone (`tools/model_bench.py --doubler-only`, SEC at 114.1 kHz) and prints the model's charge a cycle, which the row model_doubler_charge and its planted fault read, so that neither needs the whole model bench.
+`model/komkick_model.py` predicts the start-up and the charge from the PT's two-mode Butterworth-Van Dyke network and from block runs that the model bench (`tools/model_bench.py`, bench `model`) makes at the corner on the same cells as every other row. The start-up comes from the poles of the loop linearised at the input's operating point, and the step seeds the growing mode through the loop's residue. The amplitude comes from describing functions of the stage (switch, gate bias, R_feed, generator and pads, driven at the mode's frequency) and of the doubler, in harmonic balance with the PT. The doubler's charge a cycle, the clamp's and the monitor's currents then integrate STORE. The bench also runs the transistors' +150 mV start-up to 0.9 V itself, and kicked runs of the whole IP at +150 and -100 mV for their small-signal growth. The bench `model_doubler` runs the doubler's block run alone (`tools/model_bench.py --doubler-only`, SEC at 114.1 kHz) and prints the model's charge a cycle, which the row model_doubler_charge and its planted fault read, so that neither needs the whole model bench. It gives 35.1, 36.0 and 33.5 pC at tt, ss_cold and ff_hot, within 0.03% of the whole model bench's, which drives the doubler at the mode's small-signal anti-resonance.
 
-| Figure (model bench, extracted leaves) | tt | ss_cold | ff_hot |
+| Figure (model bench, extracted leaves, `signoff sim signoff/komkick.toml model --corner C`) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Time to 0.9 V at +150 mV, model / transistors | 2.52 / 2.62 ms | 2.44 / 2.53 ms | 2.87 / 2.96 ms |
-| Error (model_agreement, at most 15 %) | 3.9 % | 3.5 % | 3.4 % |
-| Start-up at +150 mV, model / transistors | 129.4 / 129.1 kHz, 130.9 / 130.0 per ms | 127.6 / 127.4 kHz, 135.1 / 134.4 per ms | 124.6 / 124.3 kHz, 81.3 / 80.8 per ms |
-| Start-up at -100 mV, model / transistors | 65.27 / 65.25 kHz, 111.4 / 111.2 per ms | 63.04 / 63.03 kHz, 149.3 / 149.0 per ms | 65.82 / 65.78 kHz, 59.3 / 59.1 per ms |
+| Time to 0.9 V at +150 mV, model / transistors | 2.47 / 2.54 ms | 2.46 / 2.49 ms | 2.69 / 2.78 ms |
+| Error (model_agreement, at most 15 %) | 2.6 % | 1.2 % | 2.9 % |
+| Start-up at +150 mV, model / transistors | 129.4 / 129.1 kHz, 130.7 / 129.9 per ms | 127.6 / 127.4 kHz, 135.0 / 134.2 per ms | 124.5 / 124.3 kHz, 81.2 / 80.7 per ms |
+| Start-up at -100 mV, model / transistors | 65.27 / 65.24 kHz, 111.2 / 111.0 per ms | 63.04 / 63.02 kHz, 149.1 / 148.8 per ms | 65.80 / 65.77 kHz, 59.1 / 59.0 per ms |
 | Least input at which the loop grows, model | +8 / -8 mV | +5 / -5 mV or less | +16 / -17 mV |
 
 The start-up frequency is the small-signal pole's, pulled above the PT's anti-resonance by the loop gain. Once SEC is at full swing the loop runs at 112 to 115 kHz. The model's least input is where the loop starts to grow at all, while `make minstart` asks for STORE past 0.3 V within 8 ms (+35 and -30 mV on the schematic), so the two answer different questions. `make sweep` records the model beside the transistors from -200 to +200 mV at each corner in `doc/results/sweep.md`. The model stays within 9 % of them from -200 to -100 mV and at +150 and +200 mV, but it is 9 to 32 % slow at +100 mV and further off below, where no row holds it. How the model reached its accuracy is in `doc/notes/model-amplitude.md`.
