@@ -213,7 +213,7 @@ The first build was then read as a designer reads it, netlists and waveforms at 
      - D2 tied to VSS slows the charge to 0.9 V by only 1.3 to 2 times, which no 8 ms row catches.
      - serious
      - kk_doubler's own row holds the charge a cycle at 3.5 V peak to peak into 1.2 V, where D2 with its body on VSS gives 18.9 to 23.2 pC against the 27 pC bound.
-     - doubler_charge in the kk_doubler configuration: 30.8, 31.8 and 28.5 pC extracted. The fault d2_body_vss in that configuration gives 21.8, 19.5 and 24.3 pC at tt, ss_cold and ff_hot, and its entry on the model's own charge a cycle (model_doubler_charge in signoff/komkick.toml) gives 21.4 pC at tt, where the model's t09 moves from 2.52 to 3.18 ms beside the transistors' 2.62 to 3.05 ms.
+     - doubler_charge in the kk_doubler configuration: 30.8, 31.8 and 28.5 pC extracted. The fault d2_body_vss in that configuration gives 21.8, 19.5 and 24.3 pC at tt, ss_cold and ff_hot, and its entry on the model's own charge a cycle (model_doubler_charge in signoff/komkick.toml) gives 21.4 pC at tt, where the model's t09 moves from 2.52 to 3.18 ms beside the transistors' 2.62 to 3.05 ms. With the 16-unit doubler of version 1.1 the fault gives 24.4, 21.8 and 27.2 pC at tt, ss_cold and ff_hot and falls below 27 pC at 6 of the 11 corners of the kk_doubler configuration, and its entry on the model, now read from the short bench model_doubler, gives 24.0, 21.4 and 26.9 pC.
    * - D6
      - Most of G's drift at small swing was the solver's charge error, and the loop's death on a ramp changed with a 0 V source on G.
      - serious
