@@ -1,6 +1,6 @@
 # Komkick datasheet
 
-Komkick starts a thermoelectric harvester chip from nothing. It takes a thermoelectric generator (TEG) of tens of millivolts, of either polarity, charges an off-chip storage capacitor and asserts EN once the storage node (STORE) passes about 0.92 V. It needs no battery, no supply pin, no switching matrix and no magnetic part. The IP is drawn in SKY130 and measures 655 by 162 um.
+Komkick starts a thermoelectric harvester chip from nothing. It takes a thermoelectric generator (TEG) of tens of millivolts, of either polarity, charges an off-chip storage capacitor and asserts EN once the storage node (STORE) passes about 0.92 V. It needs no battery, no supply pin, no switching matrix and no magnetic part. The IP is drawn in SKY130 and measures 688 by 162 um.
 
 A normally-on native NMOS and an off-chip Rosen piezoelectric transformer (PT) form an oscillator that runs at the PT's resonance. Because the switch conducts at zero gate bias, a step of either sign on VIN rings the PT and starts the loop. A positive input runs on the PT's second mode, near its parallel resonance of 114 kHz, and a negative input on its first mode, near 61 kHz. A Dickson doubler rectifies the PT secondary (SEC) into STORE, a two-device shunt clamp bounds STORE near 1.5 V, and a nanoamp reference and monitor, fed from STORE alone, assert EN at the rising trip and release it about 40 to 90 mV lower, depending on the corner.
 
@@ -13,7 +13,7 @@ For example, after a +150 mV step behind 10 ohm at 27 C, STORE passes 0.9 V afte
  --/\/\--+--[R_feed 48]--+----> PT primary    PT secondary -+--[C_c 0.8p]--+ G
          |               |      (off-chip)                  |              +-- kk_gatebias to VSS
          |            M_sw <-- G                            |
-         |         (kk_switch, native, 300 um)              +--[C_pump 25p]-- P --D2--> STORE --+-- kk_clamp
+         |         (kk_switch, native, 300 um)              +--[C_pump 29p]-- P --D2--> STORE --+-- kk_clamp
         VSS              VSS                                   kk_doubler, D1 from VSS          +-- C_STORE 10 nF || 20 Mohm (off-chip)
                                                                                                 +-- kk_iref --> kk_monitor --> EN (1 pF)
 ```
@@ -22,7 +22,7 @@ For example, after a +150 mV step behind 10 ohm at 27 C, STORE passes 0.9 V afte
 |---|---|
 | kk_switch | Native NMOS switch M_sw (nfet_03v3_nvt, 300 um, L = 0.5 um) and the 48 ohm poly feed resistor R_feed from VIN to PRI |
 | kk_gatebias | 0.8 pF MIM coupling capacitor from SEC to G and two 5 V PMOS pseudo-resistors that bias G, one holding it above about -1.2 V and one clamping its positive peaks |
-| kk_doubler | 25 pF MIM pump capacitor, D1 from VSS to P and D2 from P to STORE, diode-connected 5 V NMOS, D2 in an isolated p-well |
+| kk_doubler | 28.6 pF MIM pump capacitor, D1 from VSS to P and D2 from P to STORE, diode-connected 5 V NMOS, D2 in an isolated p-well |
 | kk_clamp | Two stacked diode-connected nfet_01v8 from STORE to VSS |
 | kk_iref | Self-cascode subthreshold current reference with start-up, about 2.8 nA a branch at 27 C |
 | kk_monitor | Hysteretic voltage monitor that drives EN from STORE |
@@ -215,11 +215,11 @@ Over the last millisecond of the +150 mV run, the stage puts 7.4, 7.5 and 6.5 uW
 |---|---|---|---|
 | kk_switch | 40.0 | 70.8 | 2,832 |
 | kk_gatebias | 48.2 | 20.4 | 983 |
-| kk_doubler | 233.1 | 88.3 | 20,572 |
-| kk_clamp | 3.8 | 5.6 | 21 |
+| kk_doubler | 266.2 | 88.3 | 23,490 |
+| kk_clamp | 3.8 | 6.0 | 23 |
 | kk_iref | 137.9 | 123.4 | 17,020 |
 | kk_monitor | 147.2 | 130.0 | 19,138 |
-| komkick_core (the whole IP) | 655.1 | 162.0 | 106,116 |
+| komkick_core (the whole IP) | 688.2 | 162.0 | 111,478 |
 
 These are the bounding boxes of the cells that `make layout` draws into `build/layout`, read from the GDS with KLayout's Python module. The pads and the routes out to them are the harvester chip's and are not included.
 
@@ -269,7 +269,6 @@ These items stand open in the pending list of the sign-off. Every one of them is
 | Monitor's falling trip when cold | At tt and 0 C, 3 of 200 mismatch samples of the drawn monitor release EN below 0.8 V (least 0.795 V, see Monitor). At the three corners of the specification every sample holds, the least falling trip being 0.810 V at ss_cold | The falling trip is lowest when cold (0.823 V nominal at tt and 0 C), the drawn monitor releases about 10 mV lower than its schematic, and the falling trip's mismatch sigma there is 11 mV. The rising trip has no room to move up, so the mend must narrow the spread (note on the monitor falling trip when cold) |
 | Substrate current from D1 | No simulation shows what share of D1's junction current reaches the monitor's nodes | SPICE models no substrate. D1's source swings 0.56 to 0.69 V below VSS every cycle, and its junction carries 0.45 to 0.82 uA on average at +150 mV, while 75 to 143 pA drawn from one monitor node moves the rising trip by 20 mV (`make substrate`). The layout rings D1 and the switch with a p+ ring and an n-well collector ring on VSS and places them 390 um from the monitor, which must keep that share below about 1e-4 |
 | Monitor at the skewed corners | At fs and 70 C the rising trip is 1.059 V, above 1.0 V, and the current at 1.0 V is 43.1 nA. At sf and 0 C the falling trip is 0.787 V, and 4 of 30 samples at ff and 0 C fall below 0.8 V | The skewed corners shift the lvt PMOS threshold by about 0.15 V, against 0.09 V at ss and ff. At fs and 70 C the reference's mirror is no longer saturated and its off kick devices leak, so the branch current triples (note on the monitor at the skewed corners) |
-| Doubler at the skewed corners | The doubler's own row gives 21.7, 25.0 and 25.4 pC a cycle at fs and 70 C, fs and 0 C and ss with low resistors and capacitors, against 27 pC. The top-level rows still hold at fs and 70 C | At fs and 70 C more than a third of D2's current goes into the substrate through its well's PNP, and at the other two the diodes drop more or the MIM is at its low end (note on the doubler at the skewed corners) |
-| Clamp at fs and 0 C | The clamp's own row gives 1.714 V at 15 uA, against 1.70 V. STORE peaks at 1.521 V at +200 mV there, well inside the specification's 1.75 V | The kit moves the clamp devices' threshold by 27 mV at fs, against 15 mV at ss, and the two devices in series add their shifts (note on the clamp at the skewed corners) |
+| Enable at -100 mV at fs and 70 C | STORE reaches 1.045 V within 8 ms of a -100 mV step, below that corner's rising trip of 1.059 V, so EN is not asserted (charge_m100, extracted leaves) | The doubler holds its row at every corner, and STORE passes 0.5 V after 3.09 ms. The rising trip at fs and 70 C is the monitor's item above |
 
 The crossed corners (ss at 70 C, ff at 0 C, sf and fs at 0 and 70 C, and ss and ff with the passives the other way) are outside the three that the specification names. They were run once, nominal, by `make crossed`, and are recorded in the crossed-corners results.
