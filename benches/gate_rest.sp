@@ -19,6 +19,7 @@ run
 let g_mv = v(g) * 1000
 meas tran g_rest_mv avg g_mv from=4.5m to=5m
 meas tran g_full_mv avg g_mv from=5.8m to=6m
+meas tran g_after_1ms_mv find g_mv at=7m
 meas tran g_after_mv find g_mv at=10m
 .endc
 .end

@@ -95,8 +95,9 @@ proc finish {cell} {
 # Rows are centred on one axis, and every device keeps its generated guard
 # ring. Drain, source and ring go down on metal1 to a channel of metal2 tracks
 # below the row, and the gate goes up to a channel above it. Ports run on
-# metal3 trunks at the right, where they are labelled. The block's MIM sits
-# beyond the trunks with its bottom plate on the last one.
+# metal3 trunks at the right, where they are labelled. The block's MIMs stand
+# one above the other beyond the trunks with their bottom plates on the last
+# one, and a top plate on an inner net gets an unlabelled trunk of its own.
 
 proc netlist {cell} {
     set file [open design/$cell.spice]
@@ -263,23 +264,33 @@ proc units {cell rows} {
         set y [expr {$top + 0.9 + 0.6 * [llength $above] + ($dnw eq "" ? 0.6 : 2.6)}]
     }
 
-    # the MIM, if any
-    set mim ""
+    # MIMs, if any, stacked upwards in the schematic's order on one bottom net
+    # A top plate that is no port gets a trunk of its own, unlabelled.
+    set mims {}
+    set bottom ""
+    set plates {}
     dict for {name device} $devices {
         if {[string match *cap_mim* [dict get $device model]]} {
-            if {$mim ne ""} {error "design/$cell.spice has more than one MIM"}
-            set mim $name
+            lassign [dict get $device nets] plate under
+            if {$bottom ne "" && $under ne $bottom} {
+                error "the MIMs of design/$cell.spice have their bottom plates on different nets"
+            }
+            set bottom $under
+            lappend mims $name
+            if {$plate ni $ports && $plate ni $plates} {lappend plates $plate}
         } elseif {$name ni $placed} {
             error "$name of design/$cell.spice is not placed"
         }
     }
     set trunks $ports
-    if {$mim ne ""} {
-        lassign [dict get $devices $mim nets] plate bottom
-        set trunks [concat [lsearch -all -inline -not $trunks $bottom] [list $bottom]]
-        set mw [dict get $devices $mim w]
-        set ml [dict get $devices $mim l]
-        set y [expr {max($y, $ml + 0.4)}]
+    if {$mims ne ""} {
+        set trunks [concat [lsearch -all -inline -not $trunks $bottom] $plates [list $bottom]]
+        set base 0.2
+        foreach mim $mims {
+            set height [expr {$base + [dict get $devices $mim l]}]
+            set base [expr {$height + 2.0}]
+        }
+        set y [expr {max($y, $height + 0.2)}]
     }
 
     # tracks, one a net and channel
@@ -341,22 +352,31 @@ proc units {cell rows} {
     # trunks over the whole height, kept for the assembly
     foreach net $trunks {
         set tx [expr {$widest + 1.5 + 1.2 * [lsearch $trunks $net]}]
-        pin $net metal3 [expr {$tx - 0.2}] 0 [expr {$tx + 0.2}] $y
+        if {$net in $ports} {
+            pin $net metal3 [expr {$tx - 0.2}] 0 [expr {$tx + 0.2}] $y
+        } else {
+            rect metal3 [expr {$tx - 0.2}] 0 [expr {$tx + 0.2}] $y
+        }
         set ::trunk($cell,$net) $tx
     }
     set ::top($cell) $y
     set ::right($cell) [expr {$tx + 0.2}]
 
-    # MIM beyond the trunks, top plate back over them on metal4
-    if {$mim ne ""} {
+    # MIMs beyond the trunks, top plates back over them on metal4
+    set base 0.2
+    foreach mim $mims {
+        set plate [lindex [dict get $devices $mim nets] 0]
+        set mw [dict get $devices $mim w]
+        set ml [dict get $devices $mim l]
         set mx [expr {$tx + 0.2 + $mw / 2.0 + 0.93}]
-        set my [expr {$ml / 2.0 + 0.2}]
+        set my [expr {$base + $ml / 2.0}]
         device $mim sky130_fd_pr__cap_mim_m3_1 $mx $my w $mw l $ml
-        set ::right($cell) [expr {$mx + $mw / 2.0 + 0.93}]
+        set ::right($cell) [expr {max($::right($cell), $mx + $mw / 2.0 + 0.93)}]
         set px [expr {$widest + 1.5 + 1.2 * [lsearch $trunks $plate]}]
         rect metal4 [expr {$px - 0.3}] [expr {$my - 0.5}] $mx [expr {$my + 0.5}]
         rect via3 [expr {$px - 0.16}] [expr {$my - 0.16}] [expr {$px + 0.16}] [expr {$my + 0.16}]
         rect metal3 [expr {$px - 0.25}] [expr {$my - 0.25}] [expr {$px + 0.25}] [expr {$my + 0.25}]
+        set base [expr {$base + $ml + 2.0}]
     }
 }
 
@@ -451,11 +471,15 @@ proc kk_switch {} {
 }
 
 # kk_gatebias
-# C_c's bottom plate is on SEC, and G touches only its top plate and p+
-# diffusion. The three PMOS share one n-well on VSS.
+# Both MIMs have their bottom plates on SEC, and G touches only C_c's top
+# plate and p+ diffusion. The restore's three PMOS stand in a row of their
+# own, because their n-wells are on X and the others' on VSS.
 proc kk_gatebias {} {
     start kk_gatebias
-    units kk_gatebias {{xmpg xmpb xmps}}
+    units kk_gatebias {
+        {xmpg xmpb xmps xmd}
+        {xmc xmr1 xmr2}
+    }
     finish kk_gatebias
 }
 
@@ -571,7 +595,7 @@ proc place {inst cell x y} {
 
 proc komkick_core {} {
     start komkick_core
-    place xgb kk_gatebias 0 14
+    place xgb kk_gatebias [expr {23.74 - $::trunk(kk_gatebias,g)}] 14
     place xsw kk_switch 76.2 30.8
     place xdbl kk_doubler 222.2 28.05
     place xcl kk_clamp 350 20
@@ -603,14 +627,16 @@ proc komkick_core {} {
     pin vin metal3 56.4 82.5 96.0 90.0
     rect via2 56.6 82.7 95.8 84.1
 
-    # G from the gate bias to the end of the gate bar
-    rect metal3 23.54 34.0 23.94 41.3
-    pin g metal3 23.54 40.5 66.7 41.3
-    stack 66.3 40.92
+    # G from the gate bias to the end of the gate bar, on metal4 over the
+    # gate bias's other trunks
+    rect metal3 23.49 40.67 23.99 41.17
+    rect via3 23.58 40.76 23.9 41.08
+    pin g metal4 23.44 40.5 66.7 41.3
+    stack 66.3 40.92 metal4
 
     # SEC from C_c's plate to the doubler's SEC bar
-    rect metal3 25.94 34.0 26.34 35.35
-    pin sec metal3 25.94 34.35 110.0 35.35
+    rect metal3 27.14 34.0 27.54 35.35
+    pin sec metal3 27.14 34.35 110.0 35.35
     rect via3 107.5 34.45 109.5 35.25
 
     # gate bias VSS

@@ -181,3 +181,93 @@ def test_ngspice_raw_counts_one_death(tmp_path):
     for name in ("loop_ascii.raw", "loop_binary.raw"):
         time, waves = loop_deaths.read_raw(tmp_path / name)
         assert loop_deaths.count_deaths(time, loop_deaths.voltage(waves, "sec")) == 1
+
+
+# restart after a drop-out
+
+def test_restart_time_of_a_known_envelope():
+    # The swing grows by 3 V a millisecond from the step at 1 ms, so it passes 1.5 V at 1.5 ms.
+    time, sec = envelope_wave([(0, 2.0), (0.6e-3, 2.0), (0.7e-3, 0.0), (1e-3, 0.0), (2e-3, 3.0)],
+                              3e-3)
+    time, waves = loop_deaths.after(time, {"v(sec)": sec}, 1e-3)
+    found = loop_deaths.first_swing(time, waves["v(sec)"], 1.5)
+    assert found == pytest.approx(0.5e-3, abs=15e-6)
+
+
+def test_restart_time_grows_with_the_level():
+    time, sec = envelope_wave([(0, 0.0), (1e-3, 3.0)], 1e-3)
+    assert loop_deaths.first_swing(time, sec, 0.75) == pytest.approx(0.25e-3, abs=15e-6)
+    assert loop_deaths.first_swing(time, sec, 1.5) == pytest.approx(0.5e-3, abs=15e-6)
+
+
+def test_swing_from_the_start_restarts_within_one_span():
+    time, sec = envelope_wave([(0, 2.0), (1e-3, 2.0)], 1e-3)
+    found = loop_deaths.first_swing(time, sec, 1.5)
+    assert loop_deaths.SLIDE - 1e-9 <= found <= loop_deaths.SLIDE + 2 * loop_deaths.SLIDE_STEP
+
+
+def test_swing_just_short_of_the_level_never_restarts():
+    time, sec = envelope_wave([(0, 1.45), (2e-3, 1.45)], 2e-3)
+    assert loop_deaths.first_swing(time, sec, 1.5) is None
+
+
+def test_swing_before_the_step_is_not_read():
+    time, sec = envelope_wave([(0, 2.0), (0.9e-3, 2.0), (0.95e-3, 0.01), (3e-3, 0.01)], 3e-3)
+    time, waves = loop_deaths.after(time, {"v(sec)": sec}, 1e-3)
+    assert loop_deaths.first_swing(time, waves["v(sec)"], 1.5) is None
+    assert loop_deaths.count_deaths(time, waves["v(sec)"]) == 0
+
+
+def test_death_after_the_step_counts():
+    corners = [(0, 0.01), (1e-3, 0.01), (1.5e-3, 2.0), (2e-3, 2.0), (2.2e-3, 0.01), (3e-3, 0.01)]
+    time, sec = envelope_wave(corners, 3e-3)
+    time, waves = loop_deaths.after(time, {"v(sec)": sec}, 1e-3)
+    assert loop_deaths.count_deaths(time, waves["v(sec)"]) == 1
+
+
+@pytest.mark.parametrize("start", [-1e-3, 3e-3, 5e-3])
+def test_step_outside_the_run_fails(start):
+    time, sec = envelope_wave([(0, 1.0)], 3e-3)
+    with pytest.raises(LoopError, match="outside the run"):
+        loop_deaths.after(time, {"v(sec)": sec}, start)
+
+
+def test_restart_read_on_too_short_a_run_fails():
+    time, sec = envelope_wave([(0, 2.0)], 10e-6)
+    with pytest.raises(LoopError, match="shorter than"):
+        loop_deaths.first_swing(time, sec, 1.5)
+
+
+def test_command_prints_the_restart(tmp_path):
+    corners = [(0, 2.0), (0.6e-3, 2.0), (0.7e-3, 0.0), (1e-3, 0.0), (2e-3, 3.0), (3e-3, 3.0)]
+    time, sec = envelope_wave(corners, 3e-3)
+    write_raw(tmp_path / "loop.raw", time, {"v(sec)": sec}, binary=True)
+    result = run_tool(["loop.raw", "--after", "1e-3", "--restart", "1.5"], tmp_path)
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[0] == "loop_deaths = 0"
+    assert lines[1].startswith("t_restart_ms = ")
+    assert float(lines[1].split(" = ")[1]) == pytest.approx(0.5, abs=0.015)
+
+
+def test_command_without_a_restart_prints_no_time(tmp_path):
+    time, sec = envelope_wave([(0, 2.0), (0.6e-3, 2.0), (0.7e-3, 0.01), (3e-3, 0.01)], 3e-3)
+    write_raw(tmp_path / "loop.raw", time, {"v(sec)": sec}, binary=True)
+    result = run_tool(["loop.raw", "--after", "1e-3", "--restart", "1.5"], tmp_path)
+    assert "t_restart_ms" not in result.stdout
+    assert "never swings 1.5 V" in result.stderr
+
+
+def test_command_restart_needs_the_step(tmp_path):
+    time, sec = envelope_wave([(0, 2.0)], 1e-3)
+    write_raw(tmp_path / "loop.raw", time, {"v(sec)": sec})
+    result = run_tool(["loop.raw", "--restart", "1.5"], tmp_path)
+    assert result.returncode != 0
+    assert "t_restart_ms" not in result.stdout
+
+
+def test_command_restart_on_garbled_raw_fails(tmp_path):
+    shutil.copy(CASES / "loop_garbled_raw.txt", tmp_path / "loop.raw")
+    result = run_tool(["loop.raw", "--after", "1e-3", "--restart", "1.5"], tmp_path)
+    assert result.returncode != 0
+    assert "t_restart_ms" not in result.stdout

@@ -5,7 +5,9 @@ The swing is SEC's peak to peak over consecutive windows of 50 us, about three
 periods of mode 1 and five of mode 2. The loop counts as grown once the swing
 reaches 0.5 V, and as dead when the swing then falls below a tenth of the
 largest swing since it grew. It must grow past 0.5 V again before another
-death counts.
+death counts. With --after, only the waveform from that time on is read, and
+--restart also prints how long SEC then takes to reach a swing, read over a
+sliding 20 us, about one period of mode 1.
 """
 
 import argparse
@@ -20,6 +22,8 @@ WINDOW = 50e-6
 GROWN = 0.5
 DEAD_RATIO = 0.1
 MEAN_SPAN = 1e-3
+SLIDE = 20e-6
+SLIDE_STEP = 1e-6
 
 
 class LoopError(Exception):
@@ -157,6 +161,36 @@ def gate_mean(time, gate, span=MEAN_SPAN):
     return mean_over(time, gate, time[-1] - span, time[-1])
 
 
+def after(time, waves, start):
+    """The waveforms from `start` on, which must leave at least one window."""
+    if not time[0] <= start < time[-1]:
+        raise LoopError(f"{start:.6g} s is outside the run, {time[0]:.6g} to {time[-1]:.6g} s")
+    part = time >= start
+    return time[part], {name: wave[part] for name, wave in waves.items()}
+
+
+def first_swing(time, signal, level, span=SLIDE, step=SLIDE_STEP):
+    """Time from the first point until the peak to peak over the last `span` reaches `level`.
+
+    The swing is read at every `step`, over the points of the `span` before it,
+    so the answer is late by at most one step. None if it never does.
+    """
+    if time[-1] - time[0] < span:
+        raise LoopError(f"the run of {time[-1] - time[0]:.3g} s is shorter than {span:.3g} s")
+    # Each step's extremes first, then the extremes over the steps that make a span.
+    bins = np.floor((time - time[0]) / step * (1 + 1e-9)).astype(int)
+    count = bins[-1] + 1
+    high = np.full(count, -np.inf)
+    low = np.full(count, np.inf)
+    np.maximum.at(high, bins, signal)
+    np.minimum.at(low, bins, signal)
+    width = int(round(span / step))
+    for end in range(width, count + 1):
+        if high[end - width:end].max() - low[end - width:end].min() >= level:
+            return min(end * step, time[-1] - time[0])
+    return None
+
+
 # run
 
 def raw_path(name):
@@ -174,17 +208,32 @@ def main(argv=None):
     parser.add_argument("raw", help="raw file, relative to $SIGNOFF_DIR unless absolute")
     parser.add_argument("--sec", default="sec", help="node whose swing is counted")
     parser.add_argument("--gate", help="also print this node's mean over the last millisecond")
+    parser.add_argument("--after", type=float, help="read only from this time on, in s")
+    parser.add_argument("--restart", type=float, metavar="VOLTS",
+                        help="also print the time from --after until SEC swings this much, in ms")
     arguments = parser.parse_args(argv)
+    if arguments.restart is not None and arguments.after is None:
+        parser.error("--restart needs --after")
     try:
         time, waves = read_raw(raw_path(arguments.raw))
-        deaths = count_deaths(time, voltage(waves, arguments.sec))
+        if arguments.after is not None:
+            time, waves = after(time, waves, arguments.after)
+        sec = voltage(waves, arguments.sec)
+        deaths = count_deaths(time, sec)
         mean = gate_mean(time, voltage(waves, arguments.gate)) if arguments.gate else None
+        restart = first_swing(time, sec, arguments.restart) if arguments.restart else None
     except LoopError as error:
         print(f"loop_deaths: {error}", file=sys.stderr)
         return 1
     print(f"loop_deaths = {deaths}")
     if mean is not None:
         print(f"gate_mean_v = {mean:.6g}")
+    if arguments.restart is not None:
+        if restart is None:
+            print(f"loop_deaths: SEC never swings {arguments.restart:g} V after "
+                  f"{arguments.after:g} s, so t_restart_ms is not printed", file=sys.stderr)
+        else:
+            print(f"t_restart_ms = {restart * 1e3:.6g}")
     return 0
 
 
