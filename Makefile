@@ -53,10 +53,11 @@ layout-png: layout
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/kk_switch.gds doc/kk_switch.png --width 480
 	$(KLAYOUT_PYTHON) layout/plot.py build/layout/komkick_core.gds doc/komkick_core.png --width 960
 
-# smallest start of each polarity at each corner, recorded in doc/results
+# smallest start and oscillation threshold of each polarity at each corner, on the
+# schematic, recorded in doc/results
 .PHONY: minstart
 minstart: check
-	$(PYTHON) tools/minstart.py --jobs 6 --out build/minstart --record doc/results/minstart.md
+	$(PYTHON) tools/minstart.py --jobs 6 --schematic --out build/minstart --record doc/results/minstart.md
 
 # monitor trips over 200 mismatch samples a run, recorded in doc/results
 mismatch: check

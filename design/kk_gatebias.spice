@@ -30,10 +30,10 @@ xmps sec vss vss vss sky130_fd_pr__pfet_g5v0d10v5 w=1 l=10
 
 * DC restore, sources and n-well on X, gates on VP
 * Two mirror outputs in anti-series between VSS and G. Whichever has X as its
-* source limits the current to twice xmc's, in either direction, so G sees a
-* current of a few nanoamps that saturates beyond 0.1 V and no diode to
-* either rail. X follows the higher of G and VSS, so its n-well never
-* forward-biases to the substrate and G touches only p+ in that well.
+* source limits the current to twenty times xmc's, in either direction, so G
+* sees a current of a few nanoamps that saturates beyond 0.1 V, and no diode
+* to either rail. X follows the higher of G and VSS, so its n-well never
+* forward-biases to the substrate, and G touches only p+ in that well.
 * Long, so that their gates hold VP after the swing stops (C_N below).
 xmr1 vss vp x x sky130_fd_pr__pfet_01v8_lvt w=10 l=15
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -42,19 +42,21 @@ xmr2 g vp x x sky130_fd_pr__pfet_01v8_lvt w=10 l=15
 
 * restore reference, diode-connected from X
 * It carries the pump's current while SEC swings. Once the swing stops it
-* discharges the gates on VP (C_N, about 1.5 pF) itself, so its current and
-* the restore's fall as C_N n kT/q / t, which no threshold sets: about
-* 0.7 pC reaches G in the first millisecond at every corner.
-xmc vp vp x x sky130_fd_pr__pfet_01v8_lvt w=5 l=15
-+ ad=1.45 as=1.45 pd=10.58 ps=10.58
+* discharges the gates on VP (C_N) itself, so its current falls as
+* C_N n kT/q / t, which no threshold sets, and the outputs follow at twenty
+* times that. A ratio of 10 left G up to 160 mV low 1 ms after the block
+* bench's swing at sf_cold on the extracted cell.
+xmc vp vp x x sky130_fd_pr__pfet_01v8_lvt w=0.5 l=15
++ ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * pump from SEC into VP
-* C_p moves about 20 fC a cycle of full swing, 2 nA at 110 kHz. xmd's channel
-* pulls VP down on SEC's falls, and its drain junction in the n-well on VSS
-* returns Y above about +0.6 V on the rises. SEC swings too little below
-* about 2 V peak to peak to pump, so the restore is off at small swing.
-* A 5 V device, because its n-well on VSS may not touch the restore's on X,
-* and so it stands in the row of the other 5 V devices.
+* xmd's channel pulls VP down on SEC's falls, and its drain junction in the
+* n-well on VSS returns Y above about +0.6 V on the rises. SEC swings too
+* little below about 2 V peak to peak to pump, so the restore is off at small
+* swing. C_p is the smallest that still pumps against Y's wiring (about
+* 10 fF) at the cold corners; 2 by 2 um left G 28 mV low at sf_cold. xmd is a 5 V
+* device, because its n-well on VSS may not touch the restore's on X, and so
+* it stands in the row of the other 5 V devices.
 xcp y sec sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xmd y y vp vss sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -109,6 +109,9 @@ def test_command_finds_each_start_and_records(tmp_path):
     assert "| tt | +50 mV | -55 mV |" in text
     assert "| ss_cold | +40 mV | -35 mV |" in text
     assert "| ff_hot | +65 mV | -5 mV |" in text
+    assert "| tt | +12 mV | -14 mV | +8 / -8 mV |" in text
+    assert "| ss_cold | +12 mV | -14 mV |" in text
+    assert "| ff_hot | +16 mV | -20 mV | +16 / -17 mV |" in text
     assert "at commit " in text and "python3 tools/minstart.py" in text
 
 
@@ -125,3 +128,101 @@ def test_command_stops_on_a_missing_figure(tmp_path):
     result = run_command(tmp_path, environment={"MINSTART_STUB_NONE": "tt"})
     assert result.returncode == 1
     assert "store_peak_v" in result.stderr
+
+
+# oscillation threshold
+
+def growth_runner(threshold, calls=None):
+    def run(corner, step):
+        if calls is not None:
+            calls.append(step)
+        return (1.3, 0.9, 1.2) if abs(step) >= threshold - 1e-9 else (0.0, 0.9, 0.5)
+    return run
+
+
+@pytest.mark.parametrize("threshold, found", [(0.0121, 0.014), (0.012, 0.012), (0.001, 0.002),
+                                              (0.04, 0.04), (0.0395, 0.04)])
+def test_known_growth_threshold(threshold, found):
+    calls = []
+    step, runs = minstart.search(growth_runner(threshold, calls), "tt", 1,
+                                 largest=minstart.SWING_LARGEST,
+                                 resolution=minstart.SWING_RESOLUTION, passes=minstart.grows)
+    assert step == pytest.approx(found)
+    assert len(calls) <= 6
+    assert all(abs(round(call / 0.002) * 0.002 - call) < 1e-12 for call in calls)
+
+
+def test_negative_growth_steps_are_negative():
+    calls = []
+    step, _ = minstart.search(growth_runner(0.017, calls), "ff_hot", -1,
+                              largest=minstart.SWING_LARGEST,
+                              resolution=minstart.SWING_RESOLUTION, passes=minstart.grows)
+    assert step == pytest.approx(-0.018)
+    assert all(call < 0 for call in calls)
+
+
+@pytest.mark.parametrize("figures, passes", [((1.0, 0.9, 1.2), True), ((0.999, 0.9, 1.2), False),
+                                             ((0.0, 0.9, 0.5), False), ((2.1, 0.5, 1.05), True)])
+def test_growth_is_read_from_the_ratio(figures, passes):
+    assert minstart.grows(figures) is passes
+
+
+def test_no_growth_up_to_the_largest_step():
+    step, runs = minstart.search(lambda corner, step: (0.0, 0.9, 0.4), "tt", 1,
+                                 largest=minstart.SWING_LARGEST,
+                                 resolution=minstart.SWING_RESOLUTION, passes=minstart.grows)
+    assert step is None
+    assert [run[0] for run in runs] == [pytest.approx(0.04)]
+
+
+def test_swings_read_in_order():
+    output = ("start_p50 tt vstep=0.012: sec_early=0.031, sec_late=1.42, sec_late_pumping=1.42, "
+              "amp_ratio=45.8, store_peak_v=0.1\n")
+    assert minstart.swings(output, "tt", 0.012) == pytest.approx((45.8, 0.031, 1.42))
+
+
+@pytest.mark.parametrize("output", [
+    "start_p50 tt vstep=0.012: sec_early=0.031, amp_ratio=45.8",
+    "start_p50 tt vstep=0.012: sec_early=0.031, sec_late=1.42, amp_ratio=none",
+    "start_p50 tt vstep=0.012: sec_early=x, sec_late=1.42, amp_ratio=1.2",
+    "",
+])
+def test_unreadable_swings_fail(output):
+    with pytest.raises(SearchError):
+        minstart.swings(output, "tt", 0.012)
+
+
+def test_record_keeps_the_section_not_searched(tmp_path):
+    record = tmp_path / "minstart.md"
+    record.write_text("# Smallest start\n\n## Smallest start\n\nold start table\n\n"
+                      "## Oscillation threshold\n\nold growth table\n")
+    growth = {(corner, sign): (sign * 0.012, [(sign * 0.012, (1.2, 0.9, 1.3))])
+              for corner in minstart.CORNERS for sign in minstart.POLARITIES}
+    minstart.record(record, "python3 tools/minstart.py", "abc", "the schematic", growth=growth)
+    text = record.read_text()
+    assert "old start table" in text
+    assert "old growth table" not in text
+    assert "| tt | +12 mV | -12 mV | +8 / -8 mV |" in text
+    assert text.index("## Smallest start") < text.index("## Oscillation threshold")
+
+
+def test_record_without_the_other_section_fails(tmp_path):
+    record = tmp_path / "minstart.md"
+    growth = {(corner, sign): (None, []) for corner in minstart.CORNERS
+              for sign in minstart.POLARITIES}
+    with pytest.raises(SearchError, match="Smallest start"):
+        minstart.record(record, "python3 tools/minstart.py", "abc", "the schematic",
+                        growth=growth)
+    assert not record.exists()
+
+
+def test_command_searches_growth_alone(tmp_path):
+    record = tmp_path / "minstart.md"
+    record.write_text("## Smallest start\n\nkept\n")
+    result = run_command(tmp_path, "--search", "oscillation", "--schematic",
+                         "--record", str(record))
+    assert result.returncode == 0, result.stderr
+    text = record.read_text()
+    assert "kept" in text
+    assert "| ff_hot | +16 mV | -20 mV | +16 / -17 mV |" in text
+    assert "on the schematic with its estimated wire loads" in text

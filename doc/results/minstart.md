@@ -1,4 +1,6 @@
-# Smallest start
+# Smallest start and oscillation threshold
+
+## Smallest start
 
 The table gives the smallest input step of each polarity that charges STORE past
 0.3 V within 8 ms. It was found by bisection on a 5 mV grid from 0 to
