@@ -634,9 +634,9 @@ proc komkick_core {} {
     pin g metal4 23.44 40.5 66.7 41.3
     stack 66.3 40.92 metal4
 
-    # SEC from C_c's plate to the doubler's SEC bar
-    rect metal3 27.14 34.0 27.54 35.35
-    pin sec metal3 27.14 34.35 110.0 35.35
+    # SEC from C_c's plate to the doubler's SEC bar, clear of C_p above it
+    rect metal3 33.5 33.0 34.5 35.35
+    pin sec metal3 33.5 34.35 110.0 35.35
     rect via3 107.5 34.45 109.5 35.25
 
     # gate bias VSS

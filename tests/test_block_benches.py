@@ -99,14 +99,16 @@ def test_doubler_without_p_fails(tmp_path):
 def test_gate_known_levels(tmp_path):
     code, output = run_bench("gate_rest.sp", "stub_gatebias.spice", tmp_path)
     assert code == 0, output
-    found = figures(output, ["g_rest_mv", "g_full_mv", "g_after_mv"])
+    found = figures(output, ["g_rest_mv", "g_full_mv", "g_after_1ms_mv", "g_after_mv"])
 
     # a tenth of the mean square, 10 mV and 2 V amplitude
     assert found["g_rest_mv"] == pytest.approx(-20 + 0.1 * 0.01 ** 2 / 2 * 1e3, abs=1e-3)
     assert found["g_full_mv"] == pytest.approx(-20 + 0.1 * 2 ** 2 / 2 * 1e3, rel=1e-3)
+    assert found["g_after_1ms_mv"] == pytest.approx(12, rel=1e-3)
     assert found["g_after_mv"] == pytest.approx(30, rel=1e-3)
 
 
 def test_gate_missing_fails(tmp_path):
     code, output = run_bench("gate_rest.sp", None, tmp_path)
-    assert code != 0 or figures(output, ["g_rest_mv"]) == {"g_rest_mv": None}
+    assert code != 0 or figures(output, ["g_rest_mv", "g_after_1ms_mv"]) == {
+        "g_rest_mv": None, "g_after_1ms_mv": None}
