@@ -136,7 +136,7 @@ def growth_runner(threshold, calls=None):
     def run(corner, step):
         if calls is not None:
             calls.append(step)
-        return (1.3, 0.9, 1.2) if abs(step) >= threshold - 1e-9 else (0.0, 0.9, 0.5)
+        return (0.9, 1.2, 1.3) if abs(step) >= threshold - 1e-9 else (0.9, 0.5, 0.0)
     return run
 
 
@@ -161,14 +161,15 @@ def test_negative_growth_steps_are_negative():
     assert all(call < 0 for call in calls)
 
 
-@pytest.mark.parametrize("figures, passes", [((1.0, 0.9, 1.2), True), ((0.999, 0.9, 1.2), False),
-                                             ((0.0, 0.9, 0.5), False), ((2.1, 0.5, 1.05), True)])
-def test_growth_is_read_from_the_ratio(figures, passes):
+@pytest.mark.parametrize("figures, passes", [((0.9, 0.9, 0.0), True), ((0.9, 0.899, 0.0), False),
+                                             ((0.9, 0.5, 0.0), False), ((0.5, 0.9, 0.0), True),
+                                             ((1.2, 1.1, 0.0), False), ((1.1, 1.2, 1.09), True)])
+def test_growth_is_the_late_swing_against_the_early_one(figures, passes):
     assert minstart.grows(figures) is passes
 
 
 def test_no_growth_up_to_the_largest_step():
-    step, runs = minstart.search(lambda corner, step: (0.0, 0.9, 0.4), "tt", 1,
+    step, runs = minstart.search(lambda corner, step: (0.9, 0.4, 0.0), "tt", 1,
                                  largest=minstart.SWING_LARGEST,
                                  resolution=minstart.SWING_RESOLUTION, passes=minstart.grows)
     assert step is None
@@ -178,7 +179,7 @@ def test_no_growth_up_to_the_largest_step():
 def test_swings_read_in_order():
     output = ("start_p50 tt vstep=0.012: sec_early=0.031, sec_late=1.42, sec_late_pumping=1.42, "
               "amp_ratio=45.8, store_peak_v=0.1\n")
-    assert minstart.swings(output, "tt", 0.012) == pytest.approx((45.8, 0.031, 1.42))
+    assert minstart.swings(output, "tt", 0.012) == pytest.approx((0.031, 1.42, 45.8))
 
 
 @pytest.mark.parametrize("output", [
@@ -196,7 +197,7 @@ def test_record_keeps_the_section_not_searched(tmp_path):
     record = tmp_path / "minstart.md"
     record.write_text("# Smallest start\n\n## Smallest start\n\nold start table\n\n"
                       "## Oscillation threshold\n\nold growth table\n")
-    growth = {(corner, sign): (sign * 0.012, [(sign * 0.012, (1.2, 0.9, 1.3))])
+    growth = {(corner, sign): (sign * 0.012, [(sign * 0.012, (0.9, 1.3, 1.2))])
               for corner in minstart.CORNERS for sign in minstart.POLARITIES}
     minstart.record(record, "python3 tools/minstart.py", "abc", "the schematic", growth=growth)
     text = record.read_text()

@@ -2,9 +2,9 @@
 """Bisect the smallest input step of each polarity and corner that starts Komkick.
 
 Two searches share the start bench. The start search asks for STORE past 0.3 V
-in 8 ms, on a 5 mV grid. The oscillation search asks for the bench's amp_ratio
-of at least 1 (SEC's late swing, counted only while it pumps, over its early
-one), on a 2 mV grid up to 40 mV. Each search halves a bracket with a run of
+in 8 ms, on a 5 mV grid. The oscillation search asks for SEC's swing from 7.5
+to 8 ms to be at least that from 0.5 to 1 ms (the bench's sec_late and
+sec_early), on a 2 mV grid up to 40 mV. Each search halves a bracket with a run of
 the bench at the corner for every point, and the searches of the corners and
 polarities run side by side. A run that fails, or prints no figure, stops
 everything with an error.
@@ -27,9 +27,7 @@ POLARITIES = (1, -1)
 RESOLUTION = 0.005
 LARGEST = 0.2
 
-RATIO = "amp_ratio"
-RATIO_TARGET = 1.0
-SWING_FIGURES = ("sec_early", "sec_late")
+SWING_FIGURES = ("sec_early", "sec_late", "amp_ratio")
 SWING_RESOLUTION = 0.002
 SWING_LARGEST = 0.04
 
@@ -95,8 +93,8 @@ def store_peak(output, corner, step):
 
 
 def swings(output, corner, step):
-    """The swing ratio and SEC's early and late swings, as a tuple in that order."""
-    return tuple(figure(output, corner, step, name) for name in (RATIO,) + SWING_FIGURES)
+    """SEC's early and late swings and the bench's amp_ratio, as a tuple in that order."""
+    return tuple(figure(output, corner, step, name) for name in SWING_FIGURES)
 
 
 def charges(peak):
@@ -104,7 +102,8 @@ def charges(peak):
 
 
 def grows(figures):
-    return figures[0] >= RATIO_TARGET
+    early, late, _ = figures
+    return late >= early
 
 
 def search(run, corner, sign, largest=LARGEST, resolution=RESOLUTION, passes=charges):
@@ -214,13 +213,13 @@ def growth_table(results, corners=CORNERS):
 
 
 def growth_runs_table(results, corners=CORNERS):
-    lines = ["| Corner | Runs, step, amp_ratio and SEC's early and late swing in order |",
+    lines = ["| Corner | Runs in order: step, SEC's early and late swing, amp_ratio |",
              "|---|---|"]
     for corner in corners:
         for sign in POLARITIES:
             _, runs = results[(corner, sign)]
-            text = ", ".join(f"{step * 1e3:+.0f} mV {ratio:.2f} ({early:.3f} / {late:.3f} V)"
-                             for step, (ratio, early, late) in runs)
+            text = ", ".join(f"{step * 1e3:+.0f} mV {early:.3f} / {late:.3f} V {ratio:.2f}"
+                             for step, (early, late, ratio) in runs)
             lines.append(f"| {corner} | {text} |")
     return "\n".join(lines)
 
@@ -248,11 +247,11 @@ def growth_section(results, command, made_by, netlist):
     return f"""## Oscillation threshold
 
 The table gives the smallest input step of each polarity at which SEC's swing from
-7.5 to 8 ms is at least that from 0.5 to 1 ms ({RATIO} of at least {RATIO_TARGET:g}, where a
-late swing too small to pump counts as zero). It was found by bisection on a
-{SWING_RESOLUTION * 1e3:.0f} mV grid from 0 to {SWING_LARGEST * 1e3:.0f} mV with the same runs, on {netlist}.
+7.5 to 8 ms (sec_late) is at least that from 0.5 to 1 ms (sec_early). It was found
+by bisection on a {SWING_RESOLUTION * 1e3:.0f} mV grid from 0 to {SWING_LARGEST * 1e3:.0f} mV with the same runs, on {netlist}.
 Beside it stands the model's least input at which the loop grows at all, from the
-model bench on the extracted leaves.
+model bench on the extracted leaves. The bench's amp_ratio, which counts a late
+swing below the doubler's two drops (1.15 V) as zero, is listed with each run.
 
 {growth_table(results)}
 

@@ -24,7 +24,7 @@ if corner == os.environ.get("MINSTART_STUB_NONE"):
     print(f"start_p50 {corner} vstep={step:g}: amp_ratio=1.2, store_peak_v=none")
     sys.exit(0)
 peak = 0.5 if abs(step) >= THRESHOLDS[(corner, sign)] - 1e-9 else 0.1
-late, ratio = (1.32, 1.2) if abs(step) >= GROWTH[(corner, sign)] - 1e-9 else (0.6, 0)
+late, ratio = (1.32, 1.2) if abs(step) >= GROWTH[(corner, sign)] - 1e-9 else (1.05, 0)
 print(f"start_p50 {corner} vstep={step:g}: sec_early=1.1, sec_late={late}, "
       f"sec_late_pumping={late if ratio else 0}, amp_ratio={ratio}, store_peak_v={peak}")
 print(f"row start_p50, met on the schematic: 1.2 (at least 1) at {corner} vstep={step:g}")

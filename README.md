@@ -5,7 +5,7 @@ Komkick is a battery-less kick-start IP in SKY130 for the thermoelectric harvest
 ```
  TEG 10 ohm   VIN                PRI                         SEC
  --/\/\--+--[R_feed 48]--+-----> PT primary    PT secondary -+--[C_c 0.8p]--+ G
-         |               |       (off-chip,                  |              +-- two PMOS to VSS
+         |               |       (off-chip,                  |              +-- PMOS bias and restore to VSS
          |            M_sw <-- G  two-mode BVD)              +-- PMOS keeper to VSS
          |         (native, 300 um)                          |
         VSS              VSS                                 +--[C_pump 25p]-- P --D2--> STORE --+-- kk_clamp
@@ -13,9 +13,9 @@ Komkick is a battery-less kick-start IP in SKY130 for the thermoelectric harvest
                                                                                                   +-- kk_iref --> kk_monitor --> EN (1 pF)
 ```
 
-A positive input runs the loop on the PT's second mode near 114 kHz, and a negative one on its first mode near 61 kHz, close to each mode's anti-resonance, because the two modes couple to the secondary with opposite sign. The switch gate is AC-coupled and biased by two 5 V PMOS pseudo-resistors. One holds G above about -1.2 V so that the class C bias can never hold the switch off (`doc/notes/gate-bias-squegging.md`), and the other leaks from about +0.2 V and clamps G's positive peaks, so that G's mean can't drift up at small swing (`doc/notes/gate-bias-dead-band.md`). At +150 mV G's mean sits near -0.26 V and the switch is off for about half of the cycle.
+A positive input runs the loop on the PT's second mode near 114 kHz, and a negative one on its first mode near 61 kHz, close to each mode's anti-resonance, because the two modes couple to the secondary with opposite sign. The switch gate is AC-coupled and biased by two 5 V PMOS pseudo-resistors. One holds G above about -1.2 V so that the class C bias can never hold the switch off (`doc/notes/gate-bias-squegging.md`), and the other leaks from about +0.2 V and clamps G's positive peaks, so that G's mean can't drift up at small swing (`doc/notes/gate-bias-dead-band.md`). At +150 mV G's mean sits near -0.25 V and the switch is off for about half of the cycle. Once the swing stops, a DC restore of a few nanoamps, two lvt PMOS mirrors in anti-series whose bias is pumped from SEC, brings G back to 0 V within a millisecond, so the loop restarts after an input drop-out (note on the gate bias restore).
 
-The whole IP is drawn. Every leaf is a cell of `layout/komkick.tcl`, and `komkick_core` is their assembly, 655 by 162 um. The datasheet for an integrator, with the main curves, is `doc/datasheet.md`.
+The whole IP is drawn. Every leaf is a cell of `layout/komkick.tcl`, and `komkick_core` is their assembly, 684 by 162 um. The datasheet for an integrator, with the main curves, is `doc/datasheet.md`.
 
 ![komkick_core](doc/komkick_core.png)
 
@@ -25,10 +25,10 @@ The extracted figures are from `signoff run signoff/komkick.toml`, in which ever
 
 | Row | Limit | tt, schematic | tt, extracted | ss_cold (0 C), schematic | ss_cold, extracted | ff_hot (70 C), schematic | ff_hot, extracted |
 |---|---|---|---|---|---|---|---|
-| STORE past 0.5 V after +100 mV | at most 8 ms | 2.02 ms | 2.16 ms | 2.11 ms | 2.28 ms | 2.10 ms | 2.22 ms |
-| STORE past 0.5 V after -100 mV | at most 8 ms | 2.49 ms | 2.42 ms | 2.33 ms | 2.27 ms | 2.82 ms | 2.76 ms |
+| STORE past 0.5 V after +100 mV | at most 8 ms | 2.02 ms | 2.12 ms | 2.11 ms | 2.28 ms | 2.10 ms | 2.22 ms |
+| STORE past 0.5 V after -100 mV | at most 8 ms | 2.49 ms | 2.40 ms | 2.33 ms | 2.27 ms | 2.82 ms | 2.76 ms |
 | STORE within 8 ms of +150 mV | at least 1.2 V | 1.39 V | 1.40 V | 1.47 V | 1.47 V | 1.29 V | 1.29 V |
-| EN asserted after +150 mV | at most 8 ms | 3.02 ms | 3.02 ms | 3.10 ms | 3.09 ms | 3.35 ms | 3.39 ms |
+| EN asserted after +150 mV | at most 8 ms | 3.02 ms | 2.99 ms | 3.10 ms | 3.05 ms | 3.35 ms | 3.40 ms |
 | STORE when EN is first asserted | at least 0.8 V | 0.99 V | 1.00 V | 1.04 V | 1.05 V | 0.99 V | 0.99 V |
 | 1.8 V device peak, +200 mV | at most 1.95 V | 1.42 V | 1.42 V | 2.19 V (see below) | 1.50 V | 1.32 V | 1.32 V |
 | 1.8 V device peak, -200 mV | at most 1.95 V | 1.40 V | 1.40 V | 1.83 V (see below) | 1.48 V | 1.30 V | 1.29 V |
@@ -43,7 +43,7 @@ The extracted figures are from `signoff run signoff/komkick.toml`, in which ever
 | Stretch: SEC swing ratio at +50 mV | at least 1 | 1.38 | 1.37 | | | | |
 | Stretch: SEC swing ratio behind 3.3 kohm at +200 mV | at least 1 | 0 | 0 | | | | |
 
-The extracted monitor figures span the 30 mismatch samples of each corner. The schematic's are nominal, from `doc/results/monitor-corners.md` at tt and from the schematic run above at the other two corners. On the schematic at ss_cold, a node inside the reference's series stack jumps above STORE before the reference starts, which no physical path allows, and the extracted reference does not show it (`doc/notes/iref-stack-node.md`). The binding rows are judged on the extracted leaves.
+The gate bias restore came after that run. The rows of the loop were run again on the extracted leaves with the restore (`signoff sim signoff/komkick.toml BENCH --corner C`): charge_p150 and the 200 mV stress runs at every corner, and charge_p100 and charge_m100 at tt. Their extracted figures above are from those runs, and the other figures, the schematic columns and the other two corners of charge_p100 and charge_m100 are from the run before the restore. The extracted monitor figures span the 30 mismatch samples of each corner. The schematic's are nominal, from `doc/results/monitor-corners.md` at tt and from the schematic run above at the other two corners. On the schematic at ss_cold, a node inside the reference's series stack jumps above STORE before the reference starts, which no physical path allows, and the extracted reference does not show it (`doc/notes/iref-stack-node.md`). The binding rows are judged on the extracted leaves.
 
 Rows of our own, held at every corner:
 
@@ -52,11 +52,14 @@ Rows of our own, held at every corner:
 | EN on a 50 ms ramp to +150 mV | at most 58 ms | 21.8 ms | 22.6 ms | 22.1 ms | 22.9 ms | 22.8 ms | 23.7 ms |
 | EN on a 50 ms ramp to -150 mV | at most 58 ms | 21.2 ms | 21.7 ms | 21.3 ms | 21.8 ms | 22.8 ms | 23.3 ms |
 | Loop deaths on both ramps and at +/-100, +150 and +/-200 mV | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| SEC at 1.5 V peak to peak after +150 mV, 1 ms at 0 V, then +100 mV | at most 1 ms | SCH_P_TT | 0.040 ms | SCH_P_SS | 0.062 ms | SCH_P_FF | 0.039 ms |
+| The same with -150 and -100 mV | at most 1 ms | SCH_M_TT | 0.026 ms | SCH_M_SS | 0.026 ms | SCH_M_FF | 0.033 ms |
+| Loop deaths after either restart | 0 | SCH_D | 0 | SCH_D | 0 | SCH_D | 0 |
 | Monitor and reference current at 1.0 V | at most 40 nA | 13.3 nA | 13.3 nA | 9.5 nA | 9.5 nA | 31.1 nA | 31.1 nA |
 
 The temperature rows run the monitor at tt at 0 and 70 C, nominal. The rising trip is 0.891 and 0.949 V on the schematic and 0.899 and 0.955 V extracted, and the falling trip 0.835 and 0.904 V on the schematic and 0.823 and 0.896 V extracted. The falling trip at tt and 0 C is the one with the least room. Over 200 samples of the extracted monitor it reaches down to 0.795 V, and 3 of the 200 release EN below 0.8 V (`make mismatch`), so that case stands in the pending list. At the three locked corners all 200 samples hold, the least falling trip being 0.810 V at ss_cold.
 
-The +150 mV run at tt puts 7.4 uW into the PT, with the switch off for 52% of the cycle and G at a mean of -0.26 V (charge_p150, extracted). EN takes 374 us at tt, 513 us at ss_cold and 190 us at ff_hot to rise from 0.2 V to 90% of STORE (en_rise_us of charge_p150, extracted), because it is pulled up by one reference branch. A CMOS gate on EN therefore carries crossover current for that long, and a load that can't stand that should follow EN with a Schmitt trigger.
+The +150 mV run at tt puts 7.2 uW into the PT, with the switch off for 50% of the cycle and G at a mean of -0.25 V (charge_p150, extracted, with the restore; -0.26 V before it). EN takes 374 us at tt, 512 us at ss_cold and 189 us at ff_hot to rise from 0.2 V to 90% of STORE (en_rise_us of charge_p150, extracted), because it is pulled up by one reference branch. A CMOS gate on EN therefore carries crossover current for that long, and a load that can't stand that should follow EN with a Schmitt trigger.
 
 The smallest input that charges STORE past 0.3 V in 8 ms is +35 mV and -30 mV at every corner (`make minstart`, schematic, `doc/results/minstart.md`). Behind 3.3 kohm the stage sees only about 6 mV, so that stretch row is missed (`doc/notes/start-behind-3k3.md`).
 
@@ -107,12 +110,12 @@ SEC can't have an ordinary pad. Its diodes would go to VSS and STORE, the only r
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
 | kk_switch | 40.0 x 70.8 | 2,832 |
-| kk_gatebias | 48.2 x 20.4 | 983 |
+| kk_gatebias | 78.0 x 38.1 | 2,970 |
 | kk_doubler | 233.1 x 88.3 | 20,572 |
 | kk_clamp | 3.8 x 5.6 | 21 |
 | kk_iref | 137.9 x 123.4 | 17,020 |
 | kk_monitor | 147.2 x 130.0 | 19,138 |
-| komkick_core | 655.1 x 162.0 | 106,116 |
+| komkick_core | 683.8 x 162.0 | 110,755 |
 
 Each leaf and the core have a configuration of kind analog in `signoff/` with zero DRC errors, an LVS match and one row of the block alone. D2's vertical well PNP is not extracted by Magic, so it sits in `komkick`, one level above the drawn core, in every simulation. The matched sets of the reference and the monitor are drawn common-centroid with dummies from unit devices (`doc/notes/core-layout.md`).
 

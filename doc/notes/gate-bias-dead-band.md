@@ -40,3 +40,5 @@ The smallest step that charges STORE past 0.3 V in 8 ms moved as follows (`make 
 | ff_hot | +60 / -60 mV | +35 / -30 mV |
 
 At +25 mV the loop now runs through 8 ms at every corner and STORE reaches only 0.20 to 0.24 V, so the smallest start is set by the charge per cycle and no longer by the gate bias.
+
+The window holds G only at small swing and at full swing. Once the swing stops, G kept the class C mean of the last run, so the loop could not restart after an input drop-out. The restore added for that is described in the note on the gate bias restore.
