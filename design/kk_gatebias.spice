@@ -44,19 +44,18 @@ xmr2 g vp x x sky130_fd_pr__pfet_01v8_lvt w=10 l=15
 * It carries the pump's current while SEC swings. Once the swing stops it
 * discharges the gates on VP (C_N) itself, so its current falls as
 * C_N n kT/q / t, which no threshold sets, and the outputs follow at twenty
-* times that. A ratio of 10 left G up to 160 mV low 1 ms after the block
-* bench's swing at sf_cold on the extracted cell.
+* times that. A ratio of 10 with a 2 by 2 um C_p left G 160 mV low 1 ms after
+* the block bench's swing at sf_cold on the extracted cell.
 xmc vp vp x x sky130_fd_pr__pfet_01v8_lvt w=0.5 l=15
 + ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * pump from SEC into VP
 * xmd's channel pulls VP down on SEC's falls, and its drain junction in the
-* n-well on VSS returns Y above about +0.6 V on the rises. SEC swings too
-* little below about 2 V peak to peak to pump, so the restore is off at small
-* swing. C_p is the smallest that still pumps against Y's wiring (about
-* 10 fF) at the cold corners; 2 by 2 um left G 28 mV low at sf_cold. xmd is a 5 V
-* device, because its n-well on VSS may not touch the restore's on X, and so
-* it stands in the row of the other 5 V devices.
+* n-well on VSS returns Y above about +0.6 V on the rises. A small swing on
+* SEC moves Y through neither threshold, so the restore is off there. C_p is
+* sized against Y's wiring (about 10 fF), because 2 by 2 um left G 28 mV low
+* at sf_cold. xmd is a 5 V device, because its n-well on VSS may not touch
+* the restore's on X, and so it stands in the row of the other 5 V devices.
 xcp y sec sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xmd y y vp vss sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58

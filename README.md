@@ -52,10 +52,12 @@ Rows of our own, held at every corner:
 | EN on a 50 ms ramp to +150 mV | at most 58 ms | 21.8 ms | 22.6 ms | 22.1 ms | 22.9 ms | 22.8 ms | 23.7 ms |
 | EN on a 50 ms ramp to -150 mV | at most 58 ms | 21.2 ms | 21.7 ms | 21.3 ms | 21.8 ms | 22.8 ms | 23.3 ms |
 | Loop deaths on both ramps and at +/-100, +150 and +/-200 mV | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| SEC at 1.5 V peak to peak after +150 mV, 1 ms at 0 V, then +100 mV | at most 1 ms | SCH_P_TT | 0.040 ms | SCH_P_SS | 0.062 ms | SCH_P_FF | 0.039 ms |
-| The same with -150 and -100 mV | at most 1 ms | SCH_M_TT | 0.026 ms | SCH_M_SS | 0.026 ms | SCH_M_FF | 0.033 ms |
-| Loop deaths after either restart | 0 | SCH_D | 0 | SCH_D | 0 | SCH_D | 0 |
+| SEC at 1.5 V peak to peak after +150 mV, 1 ms at 0 V, then +100 mV | at most 1 ms | 0.039 ms | 0.040 ms | 0.056 ms | 0.062 ms | 0.039 ms | 0.039 ms |
+| The same with -150 and -100 mV | at most 1 ms | 0.025 ms | 0.026 ms | 0.020 ms | 0.026 ms | 0.032 ms | 0.033 ms |
+| Loop deaths after either restart | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | Monitor and reference current at 1.0 V | at most 40 nA | 13.3 nA | 13.3 nA | 9.5 nA | 9.5 nA | 31.1 nA | 31.1 nA |
+
+The restart rows come from `signoff sim signoff/komkick.toml restart_p100 restart_m100 --corner C`, with and without `--schematic`, after the gate bias restore. G is within 3 mV of 0 V at the second step at every corner. Before the restore, +100 mV did not restart at tt (schematic).
 
 The temperature rows run the monitor at tt at 0 and 70 C, nominal. The rising trip is 0.891 and 0.949 V on the schematic and 0.899 and 0.955 V extracted, and the falling trip 0.835 and 0.904 V on the schematic and 0.823 and 0.896 V extracted. The falling trip at tt and 0 C is the one with the least room. Over 200 samples of the extracted monitor it reaches down to 0.795 V, and 3 of the 200 release EN below 0.8 V (`make mismatch`), so that case stands in the pending list. At the three locked corners all 200 samples hold, the least falling trip being 0.810 V at ss_cold.
 
@@ -117,7 +119,7 @@ SEC can't have an ordinary pad. Its diodes would go to VSS and STORE, the only r
 | kk_monitor | 147.2 x 130.0 | 19,138 |
 | komkick_core | 683.8 x 162.0 | 110,755 |
 
-Each leaf and the core have a configuration of kind analog in `signoff/` with zero DRC errors, an LVS match and one row of the block alone. D2's vertical well PNP is not extracted by Magic, so it sits in `komkick`, one level above the drawn core, in every simulation. The matched sets of the reference and the monitor are drawn common-centroid with dummies from unit devices (`doc/notes/core-layout.md`).
+Each leaf and the core have a configuration of kind analog in `signoff/` with zero DRC errors, an LVS match and at least one row of the block alone. The gate bias's configuration holds its two rows (G's mean at small swing and G 1 ms after a full swing stops, both within 50 mV of 0 V) at the eight crossed corners of `make crossed` beside the three locked ones. D2's vertical well PNP is not extracted by Magic, so it sits in `komkick`, one level above the drawn core, in every simulation. The matched sets of the reference and the monitor are drawn common-centroid with dummies from unit devices (`doc/notes/core-layout.md`).
 
 D1's source on P goes 0.56 to 0.69 V below VSS every cycle, and its junction to the substrate carries 21 to 38% of its current at +150 mV, 0.45 to 0.82 uA on average and 4.6 to 6.8 uA at its peak over the three corners (d1_body, schematic). The monitor is upset (its rising trip moved by 20 mV, or EN lost or raised early) by far less. A sink of 75 to 143 pA on TRIP_N is enough, 0.12 to 0.32 nA on SENSE, 0.15 to 0.38 nA on DETECT and 0.69 to 3.1 nA on EN, while REF_OFF, now driven by an inverter, takes more than 1 uA (inject, on the extracted reference and monitor). Both come from `make substrate`, recorded in `doc/results/substrate.md`. The p+ ring and the n-well collector ring on VSS around D1 and around the switch, and the 390 um from D1 to the monitor, must therefore keep the share of D1's junction current that reaches any monitor node below about 1e-4. SPICE models no substrate, so no run here shows that share.
 

@@ -6,7 +6,7 @@ The gate bias of the first build held G only through teraohms between about -1.2
 
 The restore is a pair of lvt PMOS (xmr1, xmr2) in anti-series between VSS and G. Their sources and n-wells are on the middle node X, and their gates are on VP. VP is held below X by a diode-connected reference (xmc, one twentieth of each output) that sits in the same well, so both outputs are mirrors of xmc. Whichever output has X as its source limits the current, so the pair passes twenty times xmc's current in either direction and saturates beyond about 0.1 V. G touches only p+ in an n-well on X, and X follows the higher of G and VSS, so the well never forward-biases to the substrate.
 
-xmc's current comes from a small charge pump on SEC. C_p (a 3 by 3 um MIM) couples SEC to Y, xmd's channel pulls VP down when SEC falls, and its drain junction returns Y to about +0.6 V when SEC rises. The pump delivers only once SEC swings more than about 2 V peak to peak, so at small swing the restore is off and the old window sets G.
+xmc's current comes from a small charge pump on SEC. C_p (a 3 by 3 um MIM) couples SEC to Y, xmd's channel pulls VP down when SEC falls, and its drain junction returns Y to about +0.6 V when SEC rises. A small swing on SEC moves Y through neither of xmd's thresholds, so at small swing the restore is off and the old window sets G (g_rest_mv below).
 
 When the swing stops, the pump stops, and xmc discharges the gates on VP by itself. The current of a subthreshold diode that discharges its own gate capacitance falls as C n kT/q / t, whatever its threshold, so the restore's charge in the first millisecond depends little on the corner. The ratio of twenty makes that charge large enough, and the pump is sized so that the restore runs at a few nanoamps while SEC swings.
 
@@ -21,7 +21,18 @@ When the swing stops, the pump stops, and xmc discharges the gates on VP by itse
 
 The block figures come from `signoff run signoff/kk_gatebias.toml` on the extracted cell at all eleven corners. G is back within 0.2 mV of 0 V 1 ms after the full swing of gate_rest stops (g_after_1ms_mv, -0.05 to +0.13 mV), and G's mean at 20 mV peak to peak stays within 0.2 mV of 0 V (g_rest_mv).
 
-The top-level figures are in the README's results and come from `signoff sim signoff/komkick.toml BENCH --corner C` on the extracted leaves.
+The top-level runs below are `signoff sim signoff/komkick.toml BENCH --corner C` on the extracted leaves. The restart benches step the input to +150 or -150 mV, drop it to 0 V from 2 to 3 ms and then step it to +100 or -100 mV. Before the restore, restart_p100 never reached 1.5 V peak to peak after the second step at tt (schematic).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| restart_p100: G at the second step, time to 1.5 V peak to peak | -2.3 mV, 0.040 ms | -3.0 mV, 0.062 ms | -1.6 mV, 0.039 ms |
+| restart_m100: the same | -2.0 mV, 0.026 ms | -1.6 mV, 0.026 ms | -1.9 mV, 0.033 ms |
+| Loop deaths after either second step | 0 | 0 | 0 |
+| charge_p150: G's mean over 7 to 8 ms | -0.252 V | -0.267 V | -0.245 V |
+| charge_p150: EN asserted | 2.99 ms | 3.05 ms | 3.40 ms |
+| charge_p150: STORE at 8 ms peak, STORE at EN | 1.395 V, 1.003 V | 1.474 V, 1.049 V | 1.287 V, 0.993 V |
+
+charge_p100 and charge_m100 at tt pass 0.5 V on STORE after 2.12 and 2.40 ms, with no loop death. The 200 mV stress runs keep every 1.8 V device within 1.50 V and every 5 V device within 4.53 V at the three corners, so the lvt restore devices add no stress beyond STORE's own. Before the restore, G's mean in charge_p150 was -0.26 V at tt and EN came at 3.02 ms (extracted), so the restore moves the class C mean by 8 mV.
 
 ## What failed on the way
 
@@ -39,5 +50,6 @@ The first pump-fed cut (a ratio of 2, an lvt xmd) held every corner on the schem
 | Ratio 10, C_p 2 by 2 um | gate_rest, extracted | -161 mV at sf_cold |
 | Ratio 20, C_p 2 by 2 um | gate_rest, extracted | -28 mV at sf_cold |
 | Ratio 20, C_p 3 by 3 um (chosen) | gate_rest, extracted | within 0.2 mV at every corner |
+| C_p stacked above C_c, SEC's route out of the gate bias left where it was | `signoff run signoff/komkick_core.toml --only drc,lvs` | capm.11 at four places: the route passed 0.35 um below C_p's plate. It now leaves from C_c's bottom plate further right |
 
 The schematic hid two loads. X's n-well carries about 60 fF to the substrate, and Y's wiring about 10 fF to VSS and the substrate, which neither the schematic nor its junction areas hold. Adding the extracted wiring capacitances to the schematic reproduced the failure, and leaving out either group cured it at sf_cold. With X loaded, X follows G up on each positive peak through xmr2, which is then fully on, and xmr1 can discharge it only at the restore's current, so the pair rectifies and pulls G's mean down while SEC swings. A weaker pump makes that worse and leaves less charge on VP for the hold. A larger ratio and a larger C_p cure both, which is why a restore of a few nanoamps needs a pump much stronger than its hold suggests.
