@@ -81,7 +81,7 @@ What is not built yet, and every figure not met, is listed in `signoff/pending`,
 | Start-up at -100 mV, model / transistors | 65.27 / 65.25 kHz, 111.4 / 111.2 per ms | 63.04 / 63.03 kHz, 149.3 / 149.0 per ms | 65.82 / 65.78 kHz, 59.3 / 59.1 per ms |
 | Least input at which the loop grows, model | +8 / -8 mV | +5 / -5 mV or less | +16 / -17 mV |
 
-The start-up frequency is the small-signal pole's, pulled above the PT's anti-resonance by the loop gain. Once SEC is at full swing the loop runs at 112 to 115 kHz. The model's least input is where the loop starts to grow at all, while `make minstart` asks for STORE past 0.3 V within 8 ms (+35 and -30 mV on the schematic), so the two answer different questions. `make sweep` records the model beside the transistors from -200 to +200 mV at each corner in `doc/results/sweep.md`. The model stays within 9 % of them from -200 to -100 mV and at +150 and +200 mV, but it is 9 to 32 % slow at +100 mV and further off below, where no row holds it. How the model reached its accuracy is in `doc/notes/model-amplitude.md`.
+The start-up frequency is the small-signal pole's, pulled above the PT's anti-resonance by the loop gain. Once SEC is at full swing the loop runs at 112 to 115 kHz. The model's least input is where the loop starts to grow at all, while `make minstart` asks for STORE past 0.3 V within 8 ms (+35 and -30 mV on the schematic), so the two answer different questions. The nearer transistor figure is the oscillation threshold of `make minstart`, the least step at which SEC's swing from 7.5 to 8 ms is at least that from 0.5 to 1 ms: +8 / -8 mV at tt, +12 / -10 mV at ss_cold and +14 / -16 mV at ff_hot on the schematic, against the model's +8 / -8, +5 / -5 or less and +16 / -17 mV (`doc/results/minstart.md`). At ss_cold the loop holds a swing near 0.8 to 1 V from +10 and -8 mV without growing. Without the gate bias restore the threshold was +/-12 mV at tt. `make sweep` records the model beside the transistors from -200 to +200 mV at each corner in `doc/results/sweep.md`. The model stays within 9 % of them from -200 to -100 mV and at +150 and +200 mV, but it is 9 to 32 % slow at +100 mV and further off below, where no row holds it. How the model reached its accuracy is in `doc/notes/model-amplitude.md`.
 
 ## Planted faults
 

@@ -34,6 +34,12 @@ The top-level runs below are `signoff sim signoff/komkick.toml BENCH --corner C`
 
 charge_p100 and charge_m100 at tt pass 0.5 V on STORE after 2.12 and 2.40 ms, with no loop death. The 200 mV stress runs keep every 1.8 V device within 1.50 V and every 5 V device within 4.53 V at the three corners, so the lvt restore devices add no stress beyond STORE's own. Before the restore, G's mean in charge_p150 was -0.26 V at tt and EN came at 3.02 ms (extracted), so the restore moves the class C mean by 8 mV.
 
+## Oscillation threshold
+
+The review found that the loop oscillated only from +/-12 mV at tt and ss_cold and +16 / -20 mV at ff_hot, where the model says +/-8, +/-5 and +16 / -17 mV. Between about 6 and 10 mV the loop grew to 0.3 to 0.8 V and then decayed while G's mean crept up. With the restore, `make minstart` finds the least step at which SEC's swing from 7.5 to 8 ms is at least that from 0.5 to 1 ms at +8 / -8 mV at tt, +12 / -10 mV at ss_cold and +14 / -16 mV at ff_hot (schematic, the results of the smallest start). At +8 mV and tt the old gate bias grew SEC to 0.26 V and let it decay to 0.11 V by 8 ms, where the restore grows it from 0.28 to 0.56 V (start_p50 at vstep = 0.008, schematic, the old bias from a scratch copy). At ss_cold the loop holds about 0.8 to 1 V from +10 and -8 mV, with its late swing within 1 % of its early one, so the threshold there sits at the edge of that plateau and stays above the model's.
+
+The pump is idle at such swings, so the change comes from the restore pair itself, whose leakage at zero gate drive resists the creep of G's mean.
+
 ## What failed on the way
 
 Ideal elements in a scratch copy set the budget first. A 300 Mohm resistor from G to VSS let restart_p100 restart 39 us after the second step at tt, with G at -12 mV at the step. A saturating pull-up of 3 nA and of 30 nA (a tanh of G) left G's mean at +150 mV at -0.259 and -0.256 V, with EN at 3.03 and 3.19 ms (charge_p150, tt, schematic). So a restore of a few tens of nanoamps at full swing is tolerated, and the restore's corner spread is the real limit.
