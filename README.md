@@ -39,11 +39,11 @@ The extracted figures are from `signoff run signoff/komkick.toml`, in which ever
 | Monitor falling trip | at least 0.8 V | 0.860 V | 0.837 to 0.868 V | 0.854 V | 0.826 to 0.862 V | 0.917 V | 0.901 to 0.949 V |
 | Monitor and reference current at 1.0 V | at most 40 nA, at tt | 13.3 nA | 13.3 nA | | | | |
 | Reference current 10 ms after STORE rises | at least 1 nA | 2.84 nA | 2.84 nA | 2.04 nA | 2.04 nA | 6.34 nA | 6.34 nA |
-| Model time to 0.9 V at +150 mV against the transistors | at most 15 % | | 3.9 % | | 3.5 % | | 3.4 % |
+| Model time to 0.9 V at +150 mV against the transistors | at most 15 % | | 3.7 % | | 3.5 % | | 3.4 % |
 | Stretch: SEC swing ratio at +50 mV | at least 1 | 1.38 | 1.37 | | | | |
 | Stretch: SEC swing ratio behind 3.3 kohm at +200 mV | at least 1 | 0 | 0 | | | | |
 
-The gate bias restore came after that run. The rows of the loop were run again on the extracted leaves with the restore (`signoff sim signoff/komkick.toml BENCH --corner C`): charge_p150 and the 200 mV stress runs at every corner, and charge_p100 and charge_m100 at tt. Their extracted figures above are from those runs, and the other figures, the schematic columns and the other two corners of charge_p100 and charge_m100 are from the run before the restore. The extracted monitor figures span the 30 mismatch samples of each corner. The schematic's are nominal, from `doc/results/monitor-corners.md` at tt and from the schematic run above at the other two corners. On the schematic at ss_cold, a node inside the reference's series stack jumps above STORE before the reference starts, which no physical path allows, and the extracted reference does not show it (`doc/notes/iref-stack-node.md`). The binding rows are judged on the extracted leaves.
+The gate bias restore came after that run. The rows of the loop were run again on the extracted leaves with the restore (`signoff sim signoff/komkick.toml BENCH --corner C`): charge_p150 and the 200 mV stress runs at every corner, and charge_p100, charge_m100 and the model bench at tt. Their extracted figures above are from those runs, and the other figures, the schematic columns and the other two corners of charge_p100, charge_m100 and the model are from the run before the restore. The extracted monitor figures span the 30 mismatch samples of each corner. The schematic's are nominal, from `doc/results/monitor-corners.md` at tt and from the schematic run above at the other two corners. On the schematic at ss_cold, a node inside the reference's series stack jumps above STORE before the reference starts, which no physical path allows, and the extracted reference does not show it (`doc/notes/iref-stack-node.md`). The binding rows are judged on the extracted leaves.
 
 Rows of our own, held at every corner:
 
@@ -75,13 +75,13 @@ What is not built yet, and every figure not met, is listed in `signoff/pending`,
 
 | Figure (model bench, extracted leaves) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Time to 0.9 V at +150 mV, model / transistors | 2.52 / 2.62 ms | 2.44 / 2.53 ms | 2.87 / 2.96 ms |
-| Error (model_agreement, at most 15 %) | 3.9 % | 3.5 % | 3.4 % |
-| Start-up at +150 mV, model / transistors | 129.4 / 129.1 kHz, 130.9 / 130.0 per ms | 127.6 / 127.4 kHz, 135.1 / 134.4 per ms | 124.6 / 124.3 kHz, 81.3 / 80.8 per ms |
-| Start-up at -100 mV, model / transistors | 65.27 / 65.25 kHz, 111.4 / 111.2 per ms | 63.04 / 63.03 kHz, 149.3 / 149.0 per ms | 65.82 / 65.78 kHz, 59.3 / 59.1 per ms |
+| Time to 0.9 V at +150 mV, model / transistors | 2.49 / 2.59 ms | 2.44 / 2.53 ms | 2.87 / 2.96 ms |
+| Error (model_agreement, at most 15 %) | 3.7 % | 3.5 % | 3.4 % |
+| Start-up at +150 mV, model / transistors | 129.3 / 128.9 kHz, 129.8 / 128.9 per ms | 127.6 / 127.4 kHz, 135.1 / 134.4 per ms | 124.6 / 124.3 kHz, 81.3 / 80.8 per ms |
+| Start-up at -100 mV, model / transistors | 65.29 / 65.26 kHz, 110.1 / 109.8 per ms | 63.04 / 63.03 kHz, 149.3 / 149.0 per ms | 65.82 / 65.78 kHz, 59.3 / 59.1 per ms |
 | Least input at which the loop grows, model | +8 / -8 mV | +5 / -5 mV or less | +16 / -17 mV |
 
-The start-up frequency is the small-signal pole's, pulled above the PT's anti-resonance by the loop gain. Once SEC is at full swing the loop runs at 112 to 115 kHz. The model's least input is where the loop starts to grow at all, while `make minstart` asks for STORE past 0.3 V within 8 ms (+35 and -30 mV on the schematic), so the two answer different questions. The nearer transistor figure is the oscillation threshold of `make minstart`, the least step at which SEC's swing from 7.5 to 8 ms is at least that from 0.5 to 1 ms: +8 / -8 mV at tt, +12 / -10 mV at ss_cold and +14 / -16 mV at ff_hot on the schematic, against the model's +8 / -8, +5 / -5 or less and +16 / -17 mV (`doc/results/minstart.md`). At ss_cold the loop holds a swing near 0.8 to 1 V from +10 and -8 mV without growing. Without the gate bias restore the threshold was +/-12 mV at tt. `make sweep` records the model beside the transistors from -200 to +200 mV at each corner in `doc/results/sweep.md`. The model stays within 9 % of them from -200 to -100 mV and at +150 and +200 mV, but it is 9 to 32 % slow at +100 mV and further off below, where no row holds it. How the model reached its accuracy is in `doc/notes/model-amplitude.md`.
+The tt column was run again with the gate bias restore (`signoff sim signoff/komkick.toml model --corner tt`), and the other two are from the run before it. The start-up frequency is the small-signal pole's, pulled above the PT's anti-resonance by the loop gain. Once SEC is at full swing the loop runs at 112 to 115 kHz. The model's least input is where the loop starts to grow at all, while `make minstart` asks for STORE past 0.3 V within 8 ms (+35 and -30 mV on the schematic), so the two answer different questions. The nearer transistor figure is the oscillation threshold of `make minstart`, the least step at which SEC's swing from 7.5 to 8 ms is at least that from 0.5 to 1 ms: +8 / -8 mV at tt, +12 / -10 mV at ss_cold and +14 / -16 mV at ff_hot on the schematic, against the model's +8 / -8, +5 / -5 or less and +16 / -17 mV (`doc/results/minstart.md`). At ss_cold the loop holds a swing near 0.8 to 1 V from +10 and -8 mV without growing. Without the gate bias restore the threshold was +/-12 mV at tt. `make sweep` records the model beside the transistors from -200 to +200 mV at each corner in `doc/results/sweep.md`. The model stays within 9 % of them from -200 to -100 mV and at +150 and +200 mV, but it is 9 to 32 % slow at +100 mV and further off below, where no row holds it. How the model reached its accuracy is in `doc/notes/model-amplitude.md`.
 
 ## Planted faults
 

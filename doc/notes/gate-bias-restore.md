@@ -38,7 +38,7 @@ charge_p100 and charge_m100 at tt pass 0.5 V on STORE after 2.12 and 2.40 ms, wi
 
 The review found that the loop oscillated only from +/-12 mV at tt and ss_cold and +16 / -20 mV at ff_hot, where the model says +/-8, +/-5 and +16 / -17 mV. Between about 6 and 10 mV the loop grew to 0.3 to 0.8 V and then decayed while G's mean crept up. With the restore, `make minstart` finds the least step at which SEC's swing from 7.5 to 8 ms is at least that from 0.5 to 1 ms at +8 / -8 mV at tt, +12 / -10 mV at ss_cold and +14 / -16 mV at ff_hot (schematic, the results of the smallest start). At +8 mV and tt the old gate bias grew SEC to 0.26 V and let it decay to 0.11 V by 8 ms, where the restore grows it from 0.28 to 0.56 V (start_p50 at vstep = 0.008, schematic, the old bias from a scratch copy). At ss_cold the loop holds about 0.8 to 1 V from +10 and -8 mV, with its late swing within 1 % of its early one, so the threshold there sits at the edge of that plateau and stays above the model's.
 
-The pump is idle at such swings, so the change comes from the restore pair itself, whose leakage at zero gate drive resists the creep of G's mean.
+The pump is idle at such swings, so the change must come from the restore pair's own conduction near zero gate drive. We have not separated it further.
 
 ## What failed on the way
 
