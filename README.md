@@ -5,7 +5,7 @@ Komkick is a battery-less kick-start IP in SKY130 for the thermoelectric harvest
 ```
  TEG 10 ohm   VIN                PRI                         SEC
  --/\/\--+--[R_feed 48]--+-----> PT primary    PT secondary -+--[C_c 0.8p]--+ G
-         |               |       (off-chip,                  |              +-- two PMOS to VSS
+         |               |       (off-chip,                  |              +-- PMOS bias and restore to VSS
          |            M_sw <-- G  two-mode BVD)              +-- PMOS keeper to VSS
          |         (native, 300 um)                          |
         VSS              VSS                                 +--[C_pump 29p]-- P --D2--> STORE --+-- kk_clamp
@@ -13,7 +13,7 @@ Komkick is a battery-less kick-start IP in SKY130 for the thermoelectric harvest
                                                                                                   +-- kk_iref --> kk_monitor --> EN (1 pF)
 ```
 
-A positive input runs the loop on the PT's second mode near 114 kHz, and a negative one on its first mode near 61 kHz, close to each mode's anti-resonance, because the two modes couple to the secondary with opposite sign. The switch gate is AC-coupled and biased by two 5 V PMOS pseudo-resistors. One holds G above about -1.2 V so that the class C bias can never hold the switch off (`doc/notes/gate-bias-squegging.md`), and the other leaks from about +0.2 V and clamps G's positive peaks, so that G's mean can't drift up at small swing (`doc/notes/gate-bias-dead-band.md`). At +150 mV G's mean sits near -0.26 V and the switch is off for about half of the cycle.
+A positive input runs the loop on the PT's second mode near 114 kHz, and a negative one on its first mode near 61 kHz, close to each mode's anti-resonance, because the two modes couple to the secondary with opposite sign. The switch gate is AC-coupled and biased by two 5 V PMOS pseudo-resistors. One holds G above about -1.2 V so that the class C bias can never hold the switch off (`doc/notes/gate-bias-squegging.md`), and the other leaks from about +0.2 V and clamps G's positive peaks, so that G's mean can't drift up at small swing (`doc/notes/gate-bias-dead-band.md`). At +150 mV G's mean sits near -0.25 V and the switch is off for about half of the cycle. Once the swing stops, a DC restore of a few nanoamps, two lvt PMOS mirrors in anti-series whose bias is pumped from SEC, brings G back to 0 V within a millisecond, so the loop restarts after an input drop-out (note on the gate bias restore).
 
 The whole IP is drawn. Every leaf is a cell of `layout/komkick.tcl`, and `komkick_core` is their assembly, 688 by 162 um. The datasheet for an integrator, with the main curves, is `doc/datasheet.md`.
 
@@ -52,7 +52,12 @@ Rows of our own, held at every corner:
 | EN on a 50 ms ramp to +150 mV | at most 58 ms | 21.8 ms | 22.6 ms | 22.1 ms | 22.9 ms | 22.8 ms | 23.7 ms |
 | EN on a 50 ms ramp to -150 mV | at most 58 ms | 21.2 ms | 21.7 ms | 21.3 ms | 21.8 ms | 22.8 ms | 23.3 ms |
 | Loop deaths on both ramps and at +/-100, +150 and +/-200 mV | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| SEC at 1.5 V peak to peak after +150 mV, 1 ms at 0 V, then +100 mV | at most 1 ms | 0.039 ms | 0.040 ms | 0.056 ms | 0.062 ms | 0.039 ms | 0.039 ms |
+| The same with -150 and -100 mV | at most 1 ms | 0.025 ms | 0.026 ms | 0.020 ms | 0.026 ms | 0.032 ms | 0.033 ms |
+| Loop deaths after either restart | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | Monitor and reference current at 1.0 V | at most 40 nA | 13.3 nA | 13.3 nA | 9.5 nA | 9.5 nA | 31.1 nA | 31.1 nA |
+
+The restart rows come from `signoff sim signoff/komkick.toml restart_p100 restart_m100 --corner C`, with and without `--schematic`, after the gate bias restore. G is within 3 mV of 0 V at the second step at every corner. Before the restore, +100 mV did not restart at tt (schematic).
 
 The temperature rows run the monitor at tt at 0 and 70 C, nominal. The rising trip is 0.891 and 0.949 V on the schematic and 0.899 and 0.955 V extracted, and the falling trip 0.835 and 0.904 V on the schematic and 0.823 and 0.896 V extracted. The falling trip at tt and 0 C is the one with the least room. Over 200 samples of the extracted monitor it reaches down to 0.795 V, and 3 of the 200 release EN below 0.8 V (`make mismatch`), so that case stands in the pending list. At the three locked corners all 200 samples hold, the least falling trip being 0.810 V at ss_cold.
 
@@ -76,7 +81,7 @@ What is not built yet, and every figure not met, is listed in `signoff/pending`,
 | Start-up at -100 mV, model / transistors | 65.27 / 65.24 kHz, 111.2 / 111.0 per ms | 63.04 / 63.02 kHz, 149.1 / 148.8 per ms | 65.80 / 65.77 kHz, 59.1 / 59.0 per ms |
 | Least input at which the loop grows, model | +8 / -8 mV | +5 / -5 mV or less | +16 / -17 mV |
 
-The start-up frequency is the small-signal pole's, pulled above the PT's anti-resonance by the loop gain. Once SEC is at full swing the loop runs at 112 to 115 kHz. The model's least input is where the loop starts to grow at all, while `make minstart` asks for STORE past 0.3 V within 8 ms (+35 and -30 mV on the schematic), so the two answer different questions. `make sweep` records the model beside the transistors from -200 to +200 mV at each corner in `doc/results/sweep.md`. The model stays within 9 % of them from -200 to -100 mV and at +150 and +200 mV, but it is 9 to 32 % slow at +100 mV and further off below, where no row holds it. How the model reached its accuracy is in `doc/notes/model-amplitude.md`.
+The tt column was run again with the gate bias restore (`signoff sim signoff/komkick.toml model --corner tt`), and the other two are from the run before it. The start-up frequency is the small-signal pole's, pulled above the PT's anti-resonance by the loop gain. Once SEC is at full swing the loop runs at 112 to 115 kHz. The model's least input is where the loop starts to grow at all, while `make minstart` asks for STORE past 0.3 V within 8 ms (+35 and -30 mV on the schematic), so the two answer different questions. The nearer transistor figure is the oscillation threshold of `make minstart`, the least step at which SEC's swing from 7.5 to 8 ms is at least that from 0.5 to 1 ms: +8 / -8 mV at tt, +12 / -10 mV at ss_cold and +14 / -16 mV at ff_hot on the schematic, against the model's +8 / -8, +5 / -5 or less and +16 / -17 mV (`doc/results/minstart.md`). At ss_cold the loop holds a swing near 0.8 to 1 V from +10 and -8 mV without growing. Without the gate bias restore the threshold was +/-12 mV at tt. `make sweep` records the model beside the transistors from -200 to +200 mV at each corner in `doc/results/sweep.md`. The model stays within 9 % of them from -200 to -100 mV and at +150 and +200 mV, but it is 9 to 32 % slow at +100 mV and further off below, where no row holds it. How the model reached its accuracy is in `doc/notes/model-amplitude.md`.
 
 ## Planted faults
 
@@ -107,14 +112,14 @@ SEC can't have an ordinary pad. Its diodes would go to VSS and STORE, the only r
 | Cell | Size (um) | Area (um2) |
 |---|---|---|
 | kk_switch | 40.0 x 70.8 | 2,832 |
-| kk_gatebias | 48.2 x 20.4 | 983 |
+| kk_gatebias | 78.0 x 38.1 | 2,970 |
 | kk_doubler | 266.2 x 88.3 | 23,490 |
 | kk_clamp | 3.8 x 6.0 | 23 |
 | kk_iref | 137.9 x 123.4 | 17,020 |
 | kk_monitor | 147.2 x 130.0 | 19,138 |
 | komkick_core | 688.2 x 162.0 | 111,478 |
 
-Each leaf and the core have a configuration of kind analog in `signoff/` with zero DRC errors, an LVS match and one row of the block alone. D2's vertical well PNP is not extracted by Magic, so it sits in `komkick`, one level above the drawn core, in every simulation. The matched sets of the reference and the monitor are drawn common-centroid with dummies from unit devices (`doc/notes/core-layout.md`).
+Each leaf and the core have a configuration of kind analog in `signoff/` with zero DRC errors, an LVS match and at least one row of the block alone. The gate bias's configuration holds its two rows (G's mean at small swing and G 1 ms after a full swing stops, both within 50 mV of 0 V) at the eight crossed corners of `make crossed` beside the three locked ones. D2's vertical well PNP is not extracted by Magic, so it sits in `komkick`, one level above the drawn core, in every simulation. The matched sets of the reference and the monitor are drawn common-centroid with dummies from unit devices (`doc/notes/core-layout.md`).
 
 D1's source on P goes 0.56 to 0.69 V below VSS every cycle, and its junction to the substrate carries 21 to 38% of its current at +150 mV, 0.45 to 0.82 uA on average and 4.6 to 6.8 uA at its peak over the three corners (d1_body, schematic). The monitor is upset (its rising trip moved by 20 mV, or EN lost or raised early) by far less. A sink of 75 to 143 pA on TRIP_N is enough, 0.12 to 0.32 nA on SENSE, 0.15 to 0.38 nA on DETECT and 0.69 to 3.1 nA on EN, while REF_OFF, now driven by an inverter, takes more than 1 uA (inject, on the extracted reference and monitor). Both come from `make substrate`, recorded in `doc/results/substrate.md`. The p+ ring and the n-well collector ring on VSS around D1 and around the switch, and the 390 um from D1 to the monitor, must therefore keep the share of D1's junction current that reaches any monitor node below about 1e-4. SPICE models no substrate, so no run here shows that share.
 
