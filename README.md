@@ -65,7 +65,7 @@ The +150 mV run at tt puts 7.2 uW into the PT, with the switch off for 50% of th
 
 The smallest input that charges STORE past 0.3 V in 8 ms is +35 mV and -30 mV at every corner (`make minstart`, schematic, `doc/results/minstart.md`). Behind 3.3 kohm the stage sees only about 6 mV, so that stretch row is missed (`doc/notes/start-behind-3k3.md`).
 
-The assembly's own configuration, `signoff/komkick_core.toml`, runs the +150 mV start-up on the whole extracted core, its wiring included. EN is asserted after 2.94, 3.00 and 3.32 ms at tt, ss_cold and ff_hot. The core is extracted with capacitance only there, so R_feed is its 42.2 ohm body without the contact heads. The same run on the core extracted with resistance, which takes about 80 min and runs outside CI (`make core-rc`, `doc/results/core-rc.md`), asserts EN after 3.04 ms at tt against 2.94 ms, and STORE passes 0.9 V after 2.64 ms.
+The assembly's own configuration, `signoff/komkick_core.toml`, runs the +150 mV start-up on the whole extracted core, its wiring included. EN is asserted after 2.92, 2.96 and 3.33 ms at tt, ss_cold and ff_hot with the gate bias restore (`signoff sim signoff/komkick_core.toml charge_p150 --corner C`), against 2.94, 3.00 and 3.32 ms before it. The core is extracted with capacitance only there, so R_feed is its 42.2 ohm body without the contact heads. The same run on the core extracted with resistance, which takes about 80 min and runs outside CI (`make core-rc`, `doc/results/core-rc.md`), asserts EN after 3.04 ms at tt against 2.94 ms, and STORE passes 0.9 V after 2.64 ms.
 
 What is not built yet, and every figure not met, is listed in `signoff/pending`, which CI prints at every run. The review of the plan and of the first build, and what each finding changed, are in `doc/design_review.rst`. Each design failure met so far has a note in `doc/notes/`.
 

@@ -32,7 +32,7 @@ The top-level runs below are `signoff sim signoff/komkick.toml BENCH --corner C`
 | charge_p150: EN asserted | 2.99 ms | 3.05 ms | 3.40 ms |
 | charge_p150: STORE at 8 ms peak, STORE at EN | 1.395 V, 1.003 V | 1.474 V, 1.049 V | 1.287 V, 0.993 V |
 
-charge_p100 and charge_m100 at tt pass 0.5 V on STORE after 2.12 and 2.40 ms, with no loop death. The 200 mV stress runs keep every 1.8 V device within 1.50 V and every 5 V device within 4.53 V at the three corners, so the lvt restore devices add no stress beyond STORE's own. Before the restore, G's mean in charge_p150 was -0.26 V at tt and EN came at 3.02 ms (extracted), so the restore moves the class C mean by 8 mV.
+On the whole extracted core with its drawn wiring (`signoff sim signoff/komkick_core.toml charge_p150 --corner C`), EN comes at 2.92, 2.96 and 3.33 ms and G's mean is -0.253, -0.266 and -0.249 V at tt, ss_cold and ff_hot. charge_p100 and charge_m100 at tt pass 0.5 V on STORE after 2.12 and 2.40 ms, with no loop death. The 200 mV stress runs keep every 1.8 V device within 1.50 V and every 5 V device within 4.53 V at the three corners, so the lvt restore devices add no stress beyond STORE's own. Before the restore, G's mean in charge_p150 was -0.26 V at tt and EN came at 3.02 ms (extracted), so the restore moves the class C mean by 8 mV.
 
 ## Oscillation threshold
 
