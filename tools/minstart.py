@@ -14,9 +14,12 @@ import argparse
 import re
 import subprocess
 import sys
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import readers  # noqa: E402
+from parallel import side_by_side  # noqa: E402
+from readers import ReadError  # noqa: E402
 
 CONFIG = "signoff/komkick.toml"
 BENCH = "start_p50"
@@ -137,45 +140,16 @@ def search(run, corner, sign, largest=LARGEST, resolution=RESOLUTION, passes=cha
 
 
 def search_all(run, corners=CORNERS, jobs=6, **grid):
-    """Every search, side by side. The first error stops the others before their next run.
-
-    `grid` goes to each search (largest, resolution, passes).
-    """
-    stop = threading.Event()
-
-    def guarded(corner, step):
-        if stop.is_set():
-            raise SearchError("stopped after an error elsewhere")
-        try:
-            return run(corner, step)
-        except Exception:
-            stop.set()
-            raise
-
+    """Every search, side by side. `grid` goes to each search (largest, resolution, passes)."""
     cases = [(corner, sign) for corner in corners for sign in POLARITIES]
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {case: pool.submit(search, guarded, *case, **grid) for case in cases}
-        results, errors = {}, []
-        for case, future in futures.items():
-            try:
-                results[case] = future.result()
-            except SearchError as error:
-                errors.append(error)
-    first = [error for error in errors if "stopped after" not in str(error)]
-    if errors:
-        raise (first or errors)[0]
-    return results
+    return side_by_side(search, run, cases, SearchError, jobs, **grid)
 
 
 def commit(root):
     try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True,
-                              cwd=root, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, cwd=root, check=True).stdout
-    except (OSError, subprocess.CalledProcessError):
-        raise SearchError("the commit can't be read from git")
-    return head + (" with uncommitted changes" if dirty.strip() else "")
+        return readers.commit(root)
+    except ReadError as error:
+        raise SearchError(str(error))
 
 
 def table(results, corners=CORNERS, largest=LARGEST):

@@ -4,12 +4,11 @@
 import argparse
 import subprocess
 import sys
-import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import readers  # noqa: E402
+from parallel import side_by_side  # noqa: E402
 from readers import ReadError, commit  # noqa: E402
 
 CONFIG = "signoff/komkick.toml"
@@ -97,31 +96,9 @@ def search(run, corner, step, largest=LARGEST, resolution=RESOLUTION):
 
 
 def search_all(run, corners=CORNERS, steps=STEPS, jobs=6):
-    """Every search, side by side. The first error stops the others before their next run."""
-    stop = threading.Event()
-
-    def guarded(*arguments):
-        if stop.is_set():
-            raise SurplusError("stopped after an error elsewhere")
-        try:
-            return run(*arguments)
-        except Exception:
-            stop.set()
-            raise
-
+    """Every search, side by side."""
     cases = [(corner, step) for corner in corners for step in steps]
-    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        futures = {case: pool.submit(search, guarded, *case) for case in cases}
-        results, errors = {}, []
-        for case, future in futures.items():
-            try:
-                results[case] = future.result()
-            except SurplusError as error:
-                errors.append(error)
-    first = [error for error in errors if "stopped after" not in str(error)]
-    if errors:
-        raise (first or errors)[0]
-    return results
+    return side_by_side(search, run, cases, SurplusError, jobs)
 
 
 def load_text(load):
