@@ -48,5 +48,5 @@ The schematic gives 34.0, 31.0 and 27.8 pC at tt, fs_hot and ss_rc_low (`signoff
 
 On the whole IP with the extracted leaves, charge_p150 at fs_hot now asserts EN after 4.40 ms with STORE at 1.08 V, and STORE reaches 1.35 V in 8 ms, against 5.73 ms and 1.28 V before (`signoff sim tools/crossed_corners.toml charge_p150 --corner fs_hot,sf_hot`). That is within the 5.6 ms that the plan asks of the crossings. At the other seven crossings EN comes after 2.48 ms (sf_cold) to 3.49 ms (ss_hot), and STORE reaches at least 1.260 V (sf_hot) in 8 ms (`signoff sim tools/crossed_corners.toml charge_p150 --corner C`, extracted leaves). charge_m100 at fs_hot passes 0.5 V after 3.09 ms against 4.01 ms, and STORE reaches 1.045 V in 8 ms against 0.87 V. EN is still not asserted there within 8 ms, because the monitor's rising trip at fs_hot is 1.059 V (note on the monitor at the skewed corners), so that case now waits on the monitor alone.
 
-The larger pump loads SEC more. At the locked corners STORE passes 0.5 V after +100 mV at 2.24, 2.39 and 2.23 ms, 0.01 to 0.11 ms later than with 14 units, while -100 and +150 mV got faster (`signoff sim signoff/komkick.toml charge_p100 --corner tt,ss_cold,ff_hot`, extracted). The device ratings came down rather than up. At the three locked corners stress_p200 peaks at 4.06, 4.17 and 3.85 V on the 5 V devices and stress_m200 at 4.31, 4.43 and 4.07 V, about 0.1 V below the 14-unit doubler's (`signoff sim signoff/komkick.toml stress_p200 --corner tt,ss_cold,ff_hot`, extracted).
+The larger pump loads SEC more. At the locked corners STORE passes 0.5 V after +100 mV at 2.24, 2.39 and 2.23 ms, 0.01 to 0.11 ms later than with 14 units, while -100 and +150 mV got faster (`signoff sim signoff/komkick.toml charge_p100 --corner tt,ss_cold,ff_hot`, extracted). The device ratings came down rather than up. At the three locked corners stress_p200 peaks at 4.06, 4.17 and 3.85 V on the 5 V devices and stress_m200 at 4.31, 4.43 and 4.07 V, about 0.1 V below the 14-unit doubler's (`signoff sim signoff/komkick.toml stress_p200 --corner tt,ss_cold,ff_hot`, extracted). At the crossings fs_cold, ss_rc_low, sf_cold and ff_cold the 5 V devices peak at most at 4.73 V (stress_m200 at ss_rc_low) and STORE at most at 1.514 V (stress_p200 at fs_cold), through `signoff sim tools/crossed_corners.toml`. The other four crossings were not run with the stress benches.
 
