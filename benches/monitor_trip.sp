@@ -1,7 +1,9 @@
-* monitor_trip: monitor trip points on a slow STORE ramp
+* monitor_trip: monitor trip points on a STORE ramp slow through the trip window
 
-* STORE 0 to 1.2 V and back in 40 ms, through 1 kohm
-vsrc src 0 pwl(0 0 20m 1.2 40m 0)
+* STORE through 1 kohm: 0 to 0.75 V in 10 ms, up to 1.05 V and back to 0.75 V at
+* 5 mV/ms, then down to 0 V in 5 ms. The slow part brackets both trips, so they
+* read the static thresholds and not EN's delay.
+vsrc src 0 pwl(0 0 10m 0.75 70m 1.05 130m 0.75 135m 0)
 rsrc src store 1k
 
 xref store 0 pbias nbias ready kk_iref
@@ -9,7 +11,7 @@ xmon store en 0 pbias nbias ready kk_monitor
 cen en 0 1p
 
 .save v(store) v(en) v(margin) v(low)
-.tran 10u 40m 0 20u
+.tran 20u 135m 0 50u
 
 .include benches/parts/trip_meas.spice
 .end

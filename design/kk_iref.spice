@@ -3,28 +3,30 @@
 .subckt kk_iref store vss pbias nbias ready
 
 * pmos mirror
-* Unit W/L = 4/8, shared with every pbias copy in kk_monitor. A branch is eight units and
-* the self-cascode gate four. Their mismatch sets most of the trip spread, so the set is large.
-xpa_1 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa_2 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa_3 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa_4 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa_5 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa_6 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa_7 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpa_8 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb_1 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb_2 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb_3 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb_4 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb_5 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb_6 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb_7 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpb_8 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc_1 scm_gate pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc_2 scm_gate pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc_3 scm_gate pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc_4 scm_gate pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Unit W/L = 2/16, shared with every pbias copy in kk_monitor. The narrow unit keeps V_SG
+* near 0.1 V at fs and 70 C, where the lvt pmos is close to a depletion device, so the
+* diode stays saturated, and an off unit leaks only about 0.16 nA there. A branch is
+* eight units and the self-cascode gate four.
+xpa_1 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpa_2 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpa_3 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpa_4 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpa_5 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpa_6 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpa_7 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpa_8 pbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_1 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_2 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_3 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_4 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_5 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_6 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_7 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpb_8 nbias pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc_1 scm_gate pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc_2 scm_gate pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc_3 scm_gate pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpc_4 scm_gate pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * weak-inversion pair
 * Unit W/L = 8/8, 1:16 by count sets ptat near Ut*ln(16). The nbias copies in
@@ -63,12 +65,14 @@ xn4_6 tri5 scm_gate tri6 vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.2436 a
 xn4_7 tri6 scm_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * start-up
-* READY is held low by its capacitor until one mirror unit charges it to STORE, so the two
-* kick devices only conduct before the reference runs. Both the pair and the self-cascode
-* gate are kicked, because kicking nbias alone can leave the self-cascode off. At 70 C the
-* mirror leaks enough to keep READY near STORE, and the reference starts on that leakage.
-xsu1 nbias ready store store sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsu2 scm_gate ready store store sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsu3 ready pbias store store sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcsu ready vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* While READY is low, KICK is high and xsu1 pulls pbias down, which turns on every branch.
+* One mirror unit, xsu3, then charges READY and the kick stops. xsun is long and the MIM
+* large, so the kick lasts until READY is well up and the reference settles from above,
+* rather than into a slow climb from a few hundred picoamps. xsu1 is standard-vt with its
+* gate at VSS once READY is up, so it leaks nothing into the running reference.
+xsu1 pbias kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsu3 ready pbias store store sky130_fd_pr__pfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsup kick ready store store sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsun kick ready vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcsu ready vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends

@@ -460,9 +460,9 @@ proc kk_gatebias {} {
 }
 
 # kk_iref
-# The mirror units of branches a, b and c form two rows that each read the
-# same both ways, so every branch has its centroid at the array's centre, and
-# so does the 1:16 pair, with xn1 in the middle of three rows.
+# The mirror units of branches a, b and c form four rows that read the same
+# both ways, so every branch has its centroid at the array's centre, and so
+# does the 1:16 pair, with xn1 in the middle of three rows.
 proc kk_iref {} {
     start kk_iref
     units kk_iref {
@@ -473,30 +473,35 @@ proc kk_iref {} {
         {-xn1 -xn1 xn2_1 xn2_2 xn2_3 xn2_4 xn2_5 -xn1 -xn1}
         {-xn1 xn2_6 xn2_7 xn2_8 xn1 xn2_9 xn2_10 xn2_11 -xn1}
         {-xn1 -xn1 xn2_12 xn2_13 xn2_14 xn2_15 xn2_16 -xn1 -xn1}
-        {xsu3 xsu1 xsu2}
-        {-xpa_1 xpa_1 xpb_1 xpc_1 xpb_2 xpa_2 xpa_3 xpb_3 xpc_2 xpb_4 xpa_4 -xpa_1}
-        {-xpa_1 xpb_5 xpa_5 xpc_3 xpa_6 xpb_6 xpb_7 xpa_7 xpc_4 xpa_8 xpb_8 -xpa_1}
+        {xsu1 xsun}
+        {xsup}
+        {-xpa_1 xpa_1 xpb_1 xpc_1 xpb_2 xpa_2 -xpa_1}
+        {-xpa_1 xpb_3 xpa_3 xpc_2 xpa_4 xpb_4 -xpa_1}
+        {-xpa_1 xpb_5 xpa_5 xpc_3 xpa_6 xpb_6 xsu3}
+        {-xpa_1 xpa_7 xpb_7 xpc_4 xpb_8 xpa_8 -xpa_1}
     }
     finish kk_iref
 }
 
 # kk_monitor
 # The sense devices sit at the bottom in their deep n-well, with their p-well
-# on tap_c. The comparator pair reads the same both ways inside the limit
-# mirror, and so do the ladder's feeds and rungs.
+# on tap_c. The comparator pair reads the same both ways, the ladder's feeds
+# sit between rows of the limit mirror, and the rungs are centred.
 proc kk_monitor {} {
     start kk_monitor
     units kk_monitor {
         {dnw store xms_1 xms_2 xms_3}
-        {-xplim_1 xplim_1 xplim_2 xpd_1 xpcp_1 xpd_2 xpcp_2 xpcp_3 xpd_3 xpcp_4 xpd_4 xplim_3 xplim_4 -xplim_1}
-        {-xndet_1 xnsink_4 xnsink_3 xndet_4 xndet_3 xndet_2 xndet_1 xnsink_1 xnsink_2 -xndet_1}
-        {xhy xni xne xnclamp xnoff}
-        {xpoff xpi2 xpe2}
-        {-xpe1_1 xpe1_1 xpe1_2 xpe1_3 xpe1_4 xpi1_1 xpi1_2 xpe1_5 xpe1_6 xpe1_7 xpe1_8 -xpe1_1}
-        {-xplim_1 xplim_5 xplim_6 xpla_1 xplb_1 xpld_1 xplc_1 xplc_2 xpld_2 xplb_2 xpla_2 xplim_7 xplim_8 -xplim_1}
+        {-xndet_1 xndet_2 xndet_1 -xndet_1}
+        {xhy xni xni2 xnfb xne xnclamp xnoff xnoff2}
+        {xpoff xpoff2 xpi2 xpi3 xpe1 xpe2 xpsw}
+        {-xpd_1 xpd_1 xpcp_1 xpcp_2 xpd_2 -xpd_1}
+        {-xplim_1 xplim_1 xplim_2 xplim_3 xpi1_1 xpi1_2 xplim_4 xplim_5 xplim_6 -xplim_1}
+        {-xplim_1 xpla_1 xplb_1 xpld_1 xplc_1 xplc_2 xpld_2 xplb_2 xpla_2 -xplim_1}
+        {-xplim_1 xplim_7 xplim_8 xplim_9 xpi1_3 xpi1_4 xplim_10 xplim_11 xplim_12 -xplim_1}
+        {-xplim_1 xplx_1 xplx_2 xplx_3 xplx_4 xplx_5 xplx_6 xplx_7 xplx_8 -xplim_1}
         {-xm1a_1 xm1a_1 xm1a_2 xm1b xm1a_3 xm1a_4 -xm1a_1}
-        {-xm1d_1 xm1d_1 xm2c_1 xm1d_2 xm2c_2 xm1d_3 -xm1d_1}
-        {-xm1d_1 xm2a xm1c xm2d xm2c_3 xm2b -xm1d_1}
+        {-xm1d xm2a xm1d xm1c xm2d xm2b -xm1d}
+        {xm2c}
     }
     finish kk_monitor
 }
