@@ -38,11 +38,10 @@ xhy tap_c en tap_d vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1
 * sense device, the one V_GS in the threshold
 * It sits in an isolated p-well (deep n-well) with its body on tap_c, so the ladder adds
 * to its V_GS without body effect. W = 1 um spreads less over process than the minimum
-* width, and the 30 um of gate are kept small because in triode the gate couples a
+* width, and the 20 um of gate are kept small because in triode the gate couples a
 * collapsing STORE into tap_c and the sense node.
 xms_1 sense store ms1 tap_c sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms_2 ms1 store ms2 tap_c sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xms_3 ms2 store tap_c tap_c sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms_2 ms1 store tap_c tap_c sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * current comparator
 * The sense current is compared with half a branch (the sink, two pair units in series).

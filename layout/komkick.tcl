@@ -490,7 +490,7 @@ proc kk_iref {} {
 proc kk_monitor {} {
     start kk_monitor
     units kk_monitor {
-        {dnw store xms_1 xms_2 xms_3}
+        {dnw store xms_1 xms_2}
         {-xndet_1 xndet_2 xndet_1 -xndet_1}
         {xhy xni xni2 xnfb xne xnclamp xnoff xnoff2}
         {xpoff xpoff2 xpi2 xpi3 xpe1 xpe2 xpsw}

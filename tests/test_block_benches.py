@@ -110,3 +110,48 @@ def test_gate_known_levels(tmp_path):
 def test_gate_missing_fails(tmp_path):
     code, output = run_bench("gate_rest.sp", None, tmp_path)
     assert code != 0 or figures(output, ["g_rest_mv"]) == {"g_rest_mv": None}
+
+
+# monitor ramps
+
+def pwl_points(deck, source):
+    """Time and level pairs of a source's PWL in a bench, in seconds and volts."""
+    text = (BENCHES / deck).read_text().replace("\n+", " ")
+    line = next(line for line in text.splitlines() if line.split()[:1] == [source])
+    values = line[line.index("pwl(") + 4:line.rindex(")")].split()
+    scale = {"m": 1e-3, "u": 1e-6}
+    numbers = [float(v[:-1]) * scale[v[-1]] if v[-1] in scale else float(v) for v in values]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+def steepest_in_window(points, low, high):
+    """Largest slope in V/ms over the parts of the ramp between low and high."""
+    steepest = 0.0
+    for (t1, v1), (t2, v2) in zip(points, points[1:]):
+        if max(v1, v2) > low and min(v1, v2) < high:
+            steepest = max(steepest, abs(v2 - v1) / (t2 - t1) / 1e3)
+    return steepest
+
+
+def test_trip_ramp_slow_through_window():
+    points = pwl_points("monitor_trip.sp", "vsrc")
+    assert steepest_in_window(points, 0.75, 1.05) <= 5.0 + 1e-9
+
+    # both directions cross the whole window
+    levels = [v for _, v in points]
+    peak = levels.index(max(levels))
+    assert max(levels) >= 1.05 and min(levels[:peak]) <= 0.75 and min(levels[peak:]) <= 0.75
+
+
+def test_steepest_in_window_known():
+    points = [(0, 0), (10e-3, 0.75), (20e-3, 1.05), (21e-3, 0)]
+    assert steepest_in_window(points, 0.75, 1.05) == pytest.approx(1.05)
+    assert steepest_in_window(points[:3], 0.75, 1.05) == pytest.approx(0.03)
+
+
+def test_release_bench_falls_at_1v_per_ms():
+    points = pwl_points("monitor_fall.sp", "vslow")
+    falls = [(v1 - v2) / (t2 - t1) / 1e3 for (t1, v1), (t2, v2) in zip(points, points[1:]) if v2 < v1]
+    assert falls == [pytest.approx(1.0)]
+    assert max(v for _, v in points) == pytest.approx(1.2)
+    assert min(v for t, v in points if t > 4e-3) == pytest.approx(0.3)

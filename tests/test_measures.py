@@ -254,3 +254,52 @@ def test_en_edge_short_of_store_fails(tmp_path):
     assert found["en_t20"] == pytest.approx(1.25e-3, rel=1e-3)
     assert found["en_t90"] is None
     assert found["en_rise_us"] is None
+
+
+def test_reference_start_after_kick(tmp_path):
+    # Half of 4 nA is crossed at 2.05 ms by the kick and for good at 4.286 ms.
+    found = measure("meas_ref_kick.sp", tmp_path, ["iref_na", "v_start_v"])
+    assert found["iref_na"] == pytest.approx(4.0, rel=1e-3)
+    assert found["v_start_v"] == pytest.approx(0.2 * (3 + 3 * 1.5 / 3.5), rel=1e-3)
+
+
+def test_en_edge_after_leakage_bump(tmp_path):
+    # The bump through 0.2 V at 0.47 ms is not the edge, which starts at 1.2 ms.
+    found = measure("meas_edge_bump.sp", tmp_path, EDGE)
+    assert found["en_t20"] == pytest.approx(1.2e-3, rel=1e-3)
+    assert found["en_t90"] == pytest.approx(1.9e-3, rel=1e-3)
+    assert found["en_rise_us"] == pytest.approx(700, rel=1e-2)
+
+
+# EN released while STORE collapses
+
+FALL = ["en_up_slow", "store_at_release_v", "en_up_fast", "store_at_release_10v_v"]
+
+
+@pytest.mark.parametrize("slow, fast", [("4.35m", "4.02m"), ("4.15m", "4.05m")])
+def test_release_levels(tmp_path, slow, fast):
+    found = measure("meas_fall.sp", tmp_path, FALL,
+                    {"drop_slow=4.35m drop_fast=4.02m": f"drop_slow={slow} drop_fast={fast}"})
+
+    # STORE falls from 1.2 V at 4 ms, 1 V/ms on the first and 10 V/ms on the second
+    assert found["store_at_release_v"] == pytest.approx(
+        1.2 - (float(slow[:-1]) - 4) * 1.0, abs=2e-3)
+    assert found["store_at_release_10v_v"] == pytest.approx(
+        1.2 - (float(fast[:-1]) - 4) * 10.0, abs=2e-3)
+    assert found["en_up_slow"] == pytest.approx(0.6, abs=1e-3)
+    assert found["en_up_fast"] == pytest.approx(0.6, abs=1e-3)
+
+
+def test_release_needs_en_up_and_a_release(tmp_path):
+    # EN rises only during the fall, and the fast copy follows STORE down.
+    found = measure("meas_fall_late.sp", tmp_path, FALL)
+    assert found["en_up_slow"] < 0
+    assert found["store_at_release_v"] == 0
+    assert found["store_at_release_10v_v"] is None
+
+
+def test_release_without_en_fails(tmp_path):
+    code, output = simulate("meas_trip_no_en.sp", tmp_path,
+                            {"trip_meas.spice": "fall_meas.spice"})
+    assert code != 0
+    assert set(figures(output, ["store_at_release_v", "store_at_release_10v_v"]).values()) == {None}
