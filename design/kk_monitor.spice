@@ -93,14 +93,15 @@ xpi2 st_p detect pull1 store sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 
 xpi3 trip_n detect st_p store sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xni trip_n detect st_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xni2 st_n detect vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xnfb store trip_n st_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xnfb store trip_n st_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * enable driver, a nor of TRIP_N and REF_OFF from STORE
 * lvt throughout, so that EN rises in about a microsecond into 1 pF. The pull-ups are
-* L = 4 um to cut their leakage while EN is held low, and the pull-downs are lvt so that
+* narrow, because their gates load TRIP_N, which rises on half a branch. They are
+* L = 2 um to cut their leakage while EN is held low, and the pull-downs are lvt so that
 * they beat that leakage below 0.3 V of STORE, where no standard-vt device conducts.
-xpe1 en_mid ref_off store store sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpe2 en trip_n en_mid store sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpe1 en_mid ref_off store store sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpe2 en trip_n en_mid store sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xne en trip_n vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xnclamp en ref_off vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
