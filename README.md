@@ -1,6 +1,6 @@
 # Komkick
 
-Komkick is a battery-less kick-start IP in SKY130 for the thermoelectric harvester chip of a wireless sensor node. It starts from a thermoelectric generator's tens of millivolts, of either polarity, charges the storage node and raises enable, with no switching matrix and no magnetic part. A normally-on native NMOS and an off-chip Rosen piezoelectric transformer (PT) oscillate at the PT's resonance, a Dickson doubler charges STORE from the PT secondary, a two-device shunt clamp bounds STORE near 1.5 V, and a nanoamp monitor asserts EN near 0.92 V and releases it near 0.86 V.
+Komkick is a battery-less kick-start IP in SKY130 for the thermoelectric harvester chip of a wireless sensor node. It starts from a thermoelectric generator's tens of millivolts, of either polarity, charges the storage node and raises enable, with no switching matrix and no magnetic part. A normally-on native NMOS and an off-chip Rosen piezoelectric transformer (PT) oscillate at the PT's resonance, a Dickson doubler charges STORE from the PT secondary, a two-device shunt clamp bounds STORE near 1.5 V, and a nanoamp monitor asserts EN near 0.90 V and releases it near 0.85 V.
 
 ```
  TEG 10 ohm   VIN                PRI                         SEC
@@ -15,7 +15,7 @@ Komkick is a battery-less kick-start IP in SKY130 for the thermoelectric harvest
 
 A positive input runs the loop on the PT's second mode near 114 kHz, and a negative one on its first mode near 61 kHz, close to each mode's anti-resonance, because the two modes couple to the secondary with opposite sign. The switch gate is AC-coupled and biased by two 5 V PMOS pseudo-resistors. One holds G above about -1.2 V so that the class C bias can never hold the switch off (`doc/notes/gate-bias-squegging.md`), and the other leaks from about +0.2 V and clamps G's positive peaks, so that G's mean can't drift up at small swing (`doc/notes/gate-bias-dead-band.md`). At +150 mV G's mean sits near -0.26 V and the switch is off for about half of the cycle.
 
-The whole IP is drawn. Every leaf is a cell of `layout/komkick.tcl`, and `komkick_core` is their assembly, 655 by 162 um. The datasheet for an integrator, with the main curves, is `doc/datasheet.md`.
+The whole IP is drawn. Every leaf is a cell of `layout/komkick.tcl`, and `komkick_core` is their assembly, 712 by 176 um. The datasheet for an integrator, with the main curves, is `doc/datasheet.md`.
 
 ![komkick_core](doc/komkick_core.png)
 
@@ -56,7 +56,27 @@ Rows of our own, held at every corner:
 
 The temperature rows run the monitor at tt at 0 and 70 C, nominal. The rising trip is 0.891 and 0.949 V on the schematic and 0.899 and 0.955 V extracted, and the falling trip 0.835 and 0.904 V on the schematic and 0.823 and 0.896 V extracted. The falling trip at tt and 0 C is the one with the least room. Over 200 samples of the extracted monitor it reaches down to 0.795 V, and 3 of the 200 release EN below 0.8 V (`make mismatch`), so that case stands in the pending list. At the three locked corners all 200 samples hold, the least falling trip being 0.810 V at ss_cold.
 
-The +150 mV run at tt puts 7.4 uW into the PT, with the switch off for 52% of the cycle and G at a mean of -0.26 V (charge_p150, extracted). EN takes 374 us at tt, 513 us at ss_cold and 190 us at ff_hot to rise from 0.2 V to 90% of STORE (en_rise_us of charge_p150, extracted), because it is pulled up by one reference branch. A CMOS gate on EN therefore carries crossover current for that long, and a load that can't stand that should follow EN with a Schmitt trigger.
+The +150 mV run at tt puts 7.4 uW into the PT, with the switch off for 52% of the cycle and G at a mean of -0.26 V (charge_p150, extracted).
+
+### Monitor and reference, version 1.1
+
+The reference and the monitor were redesigned so that their rows hold at the eleven corners, EN is a CMOS output from STORE and the trips are judged on a ramp of 5 mV/ms. The monitor rows and the EN rows of the tables above predate that and are kept as the record of their run. The figures below are from `signoff run signoff/kk_monitor.toml` (extracted reference and monitor, nominal, the three locked corners and the eight crossings of `make crossed`).
+
+| Corner | Rising trip | Falling trip | Hysteresis | STORE at release, 1 V/ms | EN edge into 1 pF | Current at 1.0 V |
+|---|---|---|---|---|---|---|
+| tt | 0.898 V | 0.852 V | 46.6 mV | 0.757 V | 1.22 us | 15.7 nA |
+| ss_cold | 0.913 V | 0.857 V | 55.8 mV | 0.743 V | 1.74 us | 10.8 nA |
+| ff_hot | 0.922 V | 0.870 V | 51.6 mV | 0.794 V | 0.92 us | 27.1 nA |
+| ss_hot | 0.955 V | 0.904 V | 51.1 mV | 0.812 V | 1.38 us | 15.7 nA |
+| ff_cold | 0.859 V | 0.814 V | 44.6 mV | 0.721 V | 1.05 us | 16.5 nA |
+| sf_cold | 0.956 V | 0.882 V | 74.4 mV | 0.780 V | 1.71 us | 11.0 nA |
+| sf_hot | 0.956 V | 0.879 V | 77.4 mV | 0.794 V | 1.45 us | 17.0 nA |
+| fs_cold | 0.912 V | 0.872 V | 40.1 mV | 0.776 V | 0.89 us | 16.1 nA |
+| fs_hot | 0.990 V | 0.943 V | 46.8 mV | 0.877 V | 0.83 us | 34.1 nA |
+| ss_rc_low | 0.913 V | 0.857 V | 55.7 mV | 0.743 V | 1.74 us | 10.8 nA |
+| ff_rc_high | 0.922 V | 0.870 V | 51.7 mV | 0.794 V | 1.42 us | 27.1 nA |
+
+The rising trip stays within 0.8 to 1.0 V at every corner and the current within 40 nA, and EN rises in under 2 us. The trip spreads 130 mV against the 100 mV of the centred budget, the hysteresis leaves 40 to 50 mV at seven corners, and EN is released too late when STORE collapses at 1 V/ms. Those rows stand in the pending list, with the reasons in the notes on the monitor window over the eleven corners, on the comparator mirror between headroom and leakage and on releasing EN. In the +150 mV start-up at tt EN is asserted at 2.76 ms with STORE at 0.936 V and rises in 1.2 us (charge_p150, extracted).
 
 The smallest input that charges STORE past 0.3 V in 8 ms is +35 mV and -30 mV at every corner (`make minstart`, schematic, `doc/results/minstart.md`). Behind 3.3 kohm the stage sees only about 6 mV, so that stretch row is missed (`doc/notes/start-behind-3k3.md`).
 
@@ -84,7 +104,7 @@ The start-up frequency is the small-signal pole's, pulled above the PT's anti-re
 |---|---|---|
 | D2's p-well tied to VSS instead of P, in the schematic and the layout script (`tests/faults/d2_body_vss.patch`) | kk_doubler | doubler_charge: 21.8, 19.5 and 24.3 pC a cycle against 27 pC |
 | The same patch | komkick | model_doubler_charge, the model's own charge a cycle: 21.4 pC at tt against 27 pC |
-| The monitor's sense stack on tap_b instead of tap_c (`tests/faults/ladder_tap.patch`) | kk_monitor | enable_low_falling: 0.767 and 0.763 V at tt and ss_cold against 0.8 V |
+| The monitor's sense stack on tap_b instead of tap_c (`tests/faults/ladder_tap.patch`) | kk_monitor | enable_low_falling: 0.788 and 0.759 V at tt and ff_cold against 0.8 V |
 | The via2 array of the switch's source strap left out (`tests/faults/switch_strap_via.patch`) | kk_switch | LVS |
 
 Each patch is applied to a copy and rebuilds the layout, and LVS still matches under the two circuit faults. The ladder patch skips two rungs, because one rung low moves the trips by only 20 mV. The row monitor_hysteresis now holds the hysteresis that such a slip would halve.
@@ -110,9 +130,9 @@ SEC can't have an ordinary pad. Its diodes would go to VSS and STORE, the only r
 | kk_gatebias | 48.2 x 20.4 | 983 |
 | kk_doubler | 233.1 x 88.3 | 20,572 |
 | kk_clamp | 3.8 x 5.6 | 21 |
-| kk_iref | 137.9 x 123.4 | 17,020 |
-| kk_monitor | 147.2 x 130.0 | 19,138 |
-| komkick_core | 655.1 x 162.0 | 106,116 |
+| kk_iref | 154.1 x 143.3 | 22,086 |
+| kk_monitor | 187.4 x 143.5 | 26,896 |
+| komkick_core | 711.5 x 175.5 | 124,868 |
 
 Each leaf and the core have a configuration of kind analog in `signoff/` with zero DRC errors, an LVS match and one row of the block alone. D2's vertical well PNP is not extracted by Magic, so it sits in `komkick`, one level above the drawn core, in every simulation. The matched sets of the reference and the monitor are drawn common-centroid with dummies from unit devices (`doc/notes/core-layout.md`).
 

@@ -49,3 +49,7 @@ We would not mend this by moving the trip. With the narrow units the rising trip
 3. A sense threshold that spreads less over process, since the single standard-vt V_GS carries the ±27 mV of the skewed corners and most of the fs_hot excess. One way is a comparator current that tracks the sense device's own specific current, as noted in the monitor spread note, so that the trip no longer follows the reference current's logarithm.
 
 Each change needs monitor_trip, monitor_iq and ref_startup at the locked and the crossed corners, and `make mismatch`, before the layout is touched.
+
+## Since then
+
+The reference and the monitor were redesigned along the first two lines, with narrow mirror units, standard-vt start-up devices and a hold-off that also needs the ladder fed. The monitor's rows now run at the eleven corners in its own configuration, and the figures are in the note on the monitor window over the eleven corners.
