@@ -76,7 +76,7 @@ The reference and the monitor were redesigned so that their rows hold at the ele
 | ss_rc_low | 0.913 V | 0.857 V | 55.7 mV | 0.743 V | 1.74 us | 10.8 nA |
 | ff_rc_high | 0.922 V | 0.870 V | 51.7 mV | 0.794 V | 1.42 us | 27.1 nA |
 
-The rising trip stays within 0.8 to 1.0 V at every corner and the current within 40 nA, and EN rises in under 2 us. The trip spreads 130 mV against the 100 mV of the centred budget, the hysteresis leaves 40 to 50 mV at seven corners, and EN is released too late when STORE collapses at 1 V/ms. Those rows stand in the pending list, with the reasons in the notes on the monitor window over the eleven corners, on the comparator mirror between headroom and leakage and on releasing EN. In the +150 mV start-up at tt EN is asserted at 2.76 ms with STORE at 0.936 V and rises in 1.2 us (charge_p150, extracted).
+The rising trip stays within 0.8 to 1.0 V at every corner and the current within 40 nA, and EN rises in under 2 us. The trip spreads 130 mV against the 100 mV of the centred budget, the hysteresis leaves 40 to 50 mV at seven corners, and EN is released too late when STORE collapses at 1 V/ms. Those rows stand in the pending list, with the reasons in the notes on the monitor window over the eleven corners, on the comparator mirror between headroom and leakage and on releasing EN. In the +150 mV start-up at tt EN is asserted at 2.76 ms with STORE at 0.936 V and rises in 1.4 us (charge_p150, extracted).
 
 The smallest input that charges STORE past 0.3 V in 8 ms is +35 mV and -30 mV at every corner (`make minstart`, schematic, `doc/results/minstart.md`). Behind 3.3 kohm the stage sees only about 6 mV, so that stretch row is missed (`doc/notes/start-behind-3k3.md`).
 

@@ -9,3 +9,5 @@ The hysteresis is rung c, which is PTAT, so its ratio from 0 to 70 C alone is 1.
 The reference now holds its branch within 1.96 to 4.98 nA against 2.72 nA at tt (ref_startup, schematic) and the monitor and reference together draw at most 34.1 nA at 1.0 V (fs_hot, extracted). Those parts of the budget are met.
 
 What we would try next, in order: a comparator without a PMOS diode in the sense stack, which removes the sf headroom and its hysteresis, and a CTAT part with less process spread than a V_th, such as the base-emitter voltage of the kit's vertical PNP, which would let the level and the temperature coefficient be chosen apart.
+
+Over 30 mismatch samples of the extracted monitor at the locked corners (`signoff sim signoff/komkick.toml monitor_trip --corner tt,ss_cold,ff_hot -j 2`, which runs the samples of the locked rows) the rising trip spans 0.881 to 0.914 V at tt, 0.890 to 0.938 V at ss_cold and 0.906 to 0.937 V at ff_hot, with a sigma of 8.9, 11.9 and 8.1 mV, and the falling trip stays at 0.833 V or above. The sigma is above the 7 mV of the budget. The narrow mirror units have 2/16 um of gate, the same area as the 4/8 units before, but the comparator pair is now two units a side in place of four, and at ss_cold the sense device runs closer to the edge of its headroom.
