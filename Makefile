@@ -121,7 +121,7 @@ CROSSED_OUT ?= build/crossed
 
 .PHONY: crossed
 crossed: check
-	$(PYTHON) tools/crossed.py --out $(CROSSED_OUT) --signoff $(SIGNOFF)
+	$(PYTHON) tools/crossed.py --out $(CROSSED_OUT) --signoff $(SIGNOFF) --jobs 4
 
 # datasheet curves: start-up on the extracted leaves at every corner, 200 monitor
 # samples at tt and the monitor's current against STORE, plotted into doc/datasheet

@@ -157,6 +157,18 @@ def test_command_records_every_run(tmp_path, layout):
     assert (tmp_path / "runs" / "charge_m100_ff_rc_high.log").is_file()
 
 
+def test_command_side_by_side_keeps_the_order(tmp_path, layout):
+    result = run_command(tmp_path, layout, "--jobs", "3")
+    assert result.returncode == 0, result.stderr
+    expected = crossed.runs()
+    assert sorted(calls(tmp_path)) == sorted(
+        f"sim tools/crossed_corners.toml {bench} --corner {corner} "
+        f"--out {tmp_path / 'runs' / f'{bench}_{corner}'} -j 1" for bench, corner in expected)
+    lines = printed_lines((tmp_path / "record.md").read_text())
+    assert [line.split(":")[0] for line in lines] == [f"{bench} {corner}"
+                                                       for bench, corner in expected]
+
+
 def test_command_records_a_missing_figure_and_fails(tmp_path, layout):
     result = run_command(tmp_path, layout,
                          environment={"CROSSED_STUB_DROP": "monitor_trip sf_cold trip_rise_v"})

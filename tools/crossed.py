@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
-"""Run the crossed corners of Komkick one bench and corner at a time, and record their figures."""
+"""Run the crossed corners of Komkick a bench and corner a run, and record their figures."""
 
 import argparse
 import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 CONFIG = "tools/crossed_corners.toml"
@@ -192,10 +193,10 @@ def preamble(config_path, config, rows, made_by):
     return "\n".join(lines) + "\n"
 
 
-def simulate(signoff, config_path, bench, corner, out):
+def simulate(signoff, config_path, bench, corner, out, cores=2):
     log = Path(out) / f"{bench}_{corner}.log"
     command = [signoff, "sim", config_path, bench, "--corner", corner,
-               "--out", str(Path(out) / f"{bench}_{corner}"), "-j", "2"]
+               "--out", str(Path(out) / f"{bench}_{corner}"), "-j", str(cores)]
     print(f"{bench} {corner}", file=sys.stderr, flush=True)
     try:
         with open(log, "w") as file:
@@ -209,11 +210,20 @@ def simulate(signoff, config_path, bench, corner, out):
     return output
 
 
-def run_all(signoff, config_path, rows, out):
-    """The code block's lines, and whether a row's figure was missing from any of them."""
+def run_all(signoff, config_path, rows, out, jobs=1):
+    """The code block's lines, and whether a row's figure was missing from any of them.
+
+    With more than one job the runs go side by side on one core each, and their
+    lines keep the order of runs().
+    """
+    if jobs > 1:
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            outputs = list(pool.map(lambda run: simulate(signoff, config_path, *run, out, 1),
+                                    runs()))
+    else:
+        outputs = (simulate(signoff, config_path, *run, out) for run in runs())
     lines, missing = [], False
-    for bench, corner in runs():
-        output = simulate(signoff, config_path, bench, corner, out)
+    for (bench, corner), output in zip(runs(), outputs):
         try:
             line, figures = figure_line(output, bench, corner)
         except CrossedError:
@@ -237,6 +247,7 @@ def main(argv=None):
     parser.add_argument("--layout", default="build/layout", help="folder of the drawn cells")
     parser.add_argument("--layout-script", default="layout/komkick.tcl")
     parser.add_argument("--signoff", default="signoff")
+    parser.add_argument("--jobs", type=int, default=1, help="runs at once, one core each")
     parser.add_argument("--tables", action="store_true",
                         help="print the record's header and tables, and run nothing")
     arguments = parser.parse_args(argv)
@@ -251,7 +262,8 @@ def main(argv=None):
             print(head, end="")
             return 0
         Path(arguments.out).mkdir(parents=True, exist_ok=True)
-        lines, missing = run_all(arguments.signoff, arguments.config, rows, arguments.out)
+        lines, missing = run_all(arguments.signoff, arguments.config, rows, arguments.out,
+                                 max(1, arguments.jobs))
     except CrossedError as error:
         print(f"crossed: {error}", file=sys.stderr)
         return 1
