@@ -17,8 +17,8 @@ def stub(capacity, floor_at_zero=1.4, enabled=ENABLE, calls=None):
     return run
 
 
-@pytest.mark.parametrize("capacity, expected", [(1.0e-6, 1.0e-6), (2.3e-6, 2.25e-6),
-                                                (3.9e-6, 3.75e-6)])
+@pytest.mark.parametrize("capacity, expected", [(1.0e-6, 1.0e-6), (2.3e-6, 2.0e-6),
+                                                (3.9e-6, 3.5e-6)])
 def test_largest_load_where_en_falls(capacity, expected):
     # STORE stays above 1.15 V up to 8.5 uA, so EN decides
     load, _ = surplus.search(stub(capacity, floor_at_zero=2.0), "tt", 0.15)
@@ -50,7 +50,7 @@ def test_low_store_without_load_gives_none():
 
 def test_holding_at_the_top_is_reported_as_a_bound():
     load, runs = surplus.search(stub(9e-6, floor_at_zero=2.0), "tt", 0.15)
-    assert load == surplus.LARGEST and len(runs) == 6
+    assert load == surplus.LARGEST and len(runs) == 5
     assert surplus.load_text(load) == "4.0 uA or more"
 
 
@@ -75,6 +75,6 @@ def test_table_orders_steps_and_corners():
     results = {(corner, step): (None if corner == "ff_hot" else 1.2e-6, [])
                for corner in surplus.CORNERS for step in surplus.STEPS}
     lines = surplus.table(results).splitlines()
-    assert lines[0] == "| Corner | +150 mV | +100 mV | -100 mV |"
-    assert lines[2] == "| tt | 1.2 uA | 1.2 uA | 1.2 uA |"
-    assert lines[4] == "| ff_hot | none | none | none |"
+    assert lines[0] == "| Corner | +150 mV | -100 mV |"
+    assert lines[2] == "| tt | 1.2 uA | 1.2 uA |"
+    assert lines[4] == "| ff_hot | none | none |"

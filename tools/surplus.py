@@ -14,10 +14,10 @@ from readers import ReadError, commit  # noqa: E402
 CONFIG = "signoff/komkick.toml"
 BENCH = "surplus"
 CORNERS = ("tt", "ss_cold", "ff_hot")
-STEPS = (0.15, 0.10, -0.10)
+STEPS = (0.15, -0.10)
 STORE_FLOOR = 1.15
 DELAY = 0.2e-3
-RESOLUTION = 0.25e-6
+RESOLUTION = 0.5e-6
 LARGEST = 4e-6
 
 
