@@ -269,3 +269,63 @@ The first build was then read as a designer reads it, netlists and waveforms at 
      - minor
      - monitor_hysteresis, a row of our own: at least 30 mV at every corner. The planted fault puts the sense stack on tap_b, two rungs low, which the falling trip catches at tt and ss_cold.
      - monitor_hysteresis: 67.6 mV at tt (extracted). ladder_tap in the kk_monitor configuration.
+
+Review of the complete IP
+-------------------------
+
+The signed-off IP was then run as a harvester chip runs it, on the extracted leaves: an input that drops out and returns, a load that EN switches on, a lot on a skewed process corner. Its findings are F1 to F9. The fixes are version 1.1, and every locked row keeps holding. Figures marked extracted come from the drawn leaves as ``signoff/komkick.toml`` and the block configurations list them, and the block rows run at the three locked corners and the eight crossings of ``tools/crossed_corners.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 25 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and where it stands
+   * - F1
+     - +150 mV, 0 V from 3 ms, +100 mV at 7 ms: the loop never restarts at tt and ss_cold (SEC 9 and 4 mV peak to peak), because G keeps the class C mean of the last run and the first ring takes it past the switch's cut-off.
+     - serious
+     - A DC restore of G: two lvt PMOS in anti-series between VSS and G, mirrors of a reference fed by a small charge pump on SEC, so G sees a few nanoamps that saturate beyond 0.1 V and touches only p+ in an n-well. Note on the gate bias restore.
+     - restart_p100 and restart_m100, rows of our own at every locked corner (at most 1 ms to 1.5 V peak to peak, no loop death): 0.040, 0.062 and 0.039 ms and 0.026, 0.026 and 0.033 ms at tt, ss_cold and ff_hot, no deaths (extracted). gate_after_swing in the gate bias configuration: G within 0.2 mV of 0 V 1 ms after a full swing stops, at all eleven corners (extracted). G's class C mean at +150 mV moved from -0.26 to -0.25 V at tt.
+   * - F2
+     - STORE pulled from 1.2 V at 1 V/ms: EN falls at 0.58 V at tt and never at ss_cold, because the comparator's 2 pF mirror gate is moved only by the nanoamp sense current.
+     - serious
+     - The comparator compares half a branch with a mirror pair of 0.5 pF, the sense device is 1/20 um so that less of STORE's fall couples into the ladder, and a branch more is switched into the limit while EN is high. Three further changes were tried and dropped (note on releasing EN). Not closed.
+     - monitor_fall, a row of our own with 30 samples at every locked corner, and its nominal row in the monitor's configuration at eleven corners: EN is released at 0.757, 0.743 and 0.794 V at tt, ss_cold and ff_hot and at 0.721 to 0.877 V over the eleven corners (extracted, nominal), against 0.8 V. Both rows stand in the pending list. EN is released above 0.8 V at falls up to about 0.4 V/ms at tt and ss_cold, and at 10 V/ms it is not released above 0.46 V (note on releasing EN).
+   * - F3
+     - The monitor's hysteresis was EN's slow edge: 18 to 19 mV static against 46 to 85 mV read on a 60 mV/ms ramp, and EN asserted at STORE = 1.047 V at ss_cold.
+     - serious
+     - EN is a CMOS output from STORE, a NOR of TRIP_N and the hold-off, behind a Schmitt trigger on DETECT. Rung c sized for the hysteresis. monitor_trip ramps at 5 mV/ms through 0.75 to 1.05 V. Note on the CMOS enable.
+     - EN rises in 0.83 to 1.74 us into 1 pF at the eleven corners (monitor_en_edge, extracted). enable_edge and enable_high, rows of our own on charge_p150 at every locked corner: @@F3TOP@@. The static hysteresis is 40.1 to 55.8 mV where the comparator has headroom and 74 to 77 mV at sf_cold and sf_hot, so its row of 40 to 50 mV is pending (note on the comparator mirror between headroom and leakage).
+   * - F4
+     - Rising trip 1.059 V and 43.1 nA at fs and 70 C, falling trip 0.787 V at sf and 0 C, and mismatch samples below 0.8 V at ff and 0 C and tt and 0 C.
+     - serious
+     - lvt PMOS mirror units of 2/16 um that stay saturated at fs_hot, a start-up kick by a standard-vt NMOS on pbias, and a hold-off that needs both READY and the top of the ladder. Note on the monitor window over the eleven corners.
+     - The monitor's and the reference's configurations carry the eleven corners. Rising trip 0.859 to 0.990 V, within 0.8 to 1.0 V at every corner but outside the centred budget of 0.875 to 0.975 V (pending), current at most 34.1 nA, reference branch 1.96 to 4.98 nA against 2.72 nA at tt, start at most 0.58 V (extracted, nominal). ``make mismatch``, 200 samples at each of the eleven corners and at tt at 0 and 70 C: @@F4MISMATCH@@.
+   * - F5
+     - EN 5.73 ms after +150 mV at fs and 70 C and none within 8 ms of -100 mV, with the doubler at 21.7 pC a cycle, because the drawn D2 had half the schematic's STORE diffusion.
+     - serious
+     - D2 drawn with STORE on both outer diffusions (5.8 um2) and 16 pump units (28.6 pF). Note on the doubler at the skewed corners.
+     - doubler_charge in the doubler's configuration at all eleven corners: 29.1 to 42.9 pC against 27 pC (extracted). ``make crossed``: @@F5CROSSED@@.
+   * - F6
+     - The clamp held STORE at 1.714 V with 15 uA at fs and 0 C.
+     - minor
+     - Both devices 4.0 um wide. Note on the clamp at the skewed corners.
+     - clamp_store_15ua at all eleven corners: at most 1.697 V, at fs_cold (extracted). charge_p150 at sf_hot reaches 1.260 V in 8 ms.
+   * - F7
+     - What the IP can feed once EN is asserted was not stated, and at 2 uA STORE settles near 1.05 V at ff_hot.
+     - minor
+     - ``make surplus`` finds the largest constant load, switched on 0.2 ms after EN and fading out below 50 mV, that keeps EN asserted and STORE at or above 1.15 V at 15 ms.
+     - @@F7SURPLUS@@
+   * - F8
+     - The loop oscillated only from +/-12 mV at tt and ss_cold, where the model says +/-8 and +/-5 mV, because G's mean crept up while a small swing decayed.
+     - minor
+     - F1's restore.
+     - ``make minstart`` records the least step at which SEC's late swing is at least its early one: +8 / -8 mV at tt, +12 / -10 mV at ss_cold and +14 / -16 mV at ff_hot (schematic), beside the model's +8 / -8, +5 / -5 or less and +16 / -17 mV.
+   * - F9
+     - Four readers of printed figures, a raw-file reader inside the loop-death tool and the model bench's own reading of the sign-off environment, and this review's opening line still said nothing was drawn.
+     - minor
+     - ``tools/readers.py`` reads printed figures, signoff's bench lines, raw files, the sign-off environment and the commit a record names, and ``tools/parallel.py`` runs the searches side by side. Every tool and the tests use them.
+     - ``tests/test_readers.py``, and the tests of every tool that reads through it.

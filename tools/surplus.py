@@ -11,7 +11,7 @@ import readers  # noqa: E402
 from parallel import side_by_side  # noqa: E402
 from readers import ReadError, commit  # noqa: E402
 
-CONFIG = "signoff/komkick.toml"
+CONFIG = "tools/surplus.toml"
 BENCH = "surplus"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 STEPS = (0.15, -0.10)
