@@ -298,17 +298,17 @@ The signed-off IP was then run as a harvester chip runs it, on the extracted lea
      - The monitor's hysteresis was EN's slow edge: 18 to 19 mV static against 46 to 85 mV read on a 60 mV/ms ramp, and EN asserted at STORE = 1.047 V at ss_cold.
      - serious
      - EN is a CMOS output from STORE, a NOR of TRIP_N and the hold-off, behind a Schmitt trigger on DETECT. Rung c sized for the hysteresis. monitor_trip ramps at 5 mV/ms through 0.75 to 1.05 V. Note on the CMOS enable.
-     - EN rises in 0.83 to 1.74 us into 1 pF at the eleven corners (monitor_en_edge, extracted). enable_edge and enable_high, rows of our own on charge_p150 at every locked corner: @@F3TOP@@. The static hysteresis is 40.1 to 55.8 mV where the comparator has headroom and 74 to 77 mV at sf_cold and sf_hot, so its row of 40 to 50 mV is pending (note on the comparator mirror between headroom and leakage).
+     - EN rises in 0.83 to 1.74 us into 1 pF at the eleven corners (monitor_en_edge, extracted). enable_edge and enable_high, rows of our own on charge_p150 at every locked corner: EN rises in 1.38, 2.09 and 0.95 us with STORE at 0.939, 0.971 and 0.947 V at tt, ss_cold and ff_hot (extracted, the last clean CI run). The static hysteresis is 40.1 to 55.8 mV where the comparator has headroom and 74 to 77 mV at sf_cold and sf_hot, so its row of 40 to 50 mV is pending (note on the comparator mirror between headroom and leakage).
    * - F4
      - Rising trip 1.059 V and 43.1 nA at fs and 70 C, falling trip 0.787 V at sf and 0 C, and mismatch samples below 0.8 V at ff and 0 C and tt and 0 C.
      - serious
      - lvt PMOS mirror units of 2/16 um that stay saturated at fs_hot, a start-up kick by a standard-vt NMOS on pbias, and a hold-off that needs both READY and the top of the ladder. Note on the monitor window over the eleven corners.
-     - The monitor's and the reference's configurations carry the eleven corners. Rising trip 0.859 to 0.990 V, within 0.8 to 1.0 V at every corner but outside the centred budget of 0.875 to 0.975 V (pending), current at most 34.1 nA, reference branch 1.96 to 4.98 nA against 2.72 nA at tt, start at most 0.58 V (extracted, nominal). ``make mismatch``, 200 samples at each of the eleven corners and at tt at 0 and 70 C: @@F4MISMATCH@@.
+     - The monitor's and the reference's configurations carry the eleven corners. Rising trip 0.859 to 0.990 V, within 0.8 to 1.0 V at every corner but outside the centred budget of 0.875 to 0.975 V (pending), current at most 34.1 nA, reference branch 1.96 to 4.98 nA against 2.72 nA at tt, start at most 0.58 V (extracted, nominal). ``make mismatch``, 200 samples at each of the eleven corners and at tt at 0 and 70 C: see the monitor mismatch results for the commit that made them.
    * - F5
      - EN 5.73 ms after +150 mV at fs and 70 C and none within 8 ms of -100 mV, with the doubler at 21.7 pC a cycle, because the drawn D2 had half the schematic's STORE diffusion.
      - serious
      - D2 drawn with STORE on both outer diffusions (5.8 um2) and 16 pump units (28.6 pF). Note on the doubler at the skewed corners.
-     - doubler_charge in the doubler's configuration at all eleven corners: 29.1 to 42.9 pC against 27 pC (extracted). ``make crossed``: @@F5CROSSED@@.
+     - doubler_charge in the doubler's configuration at all eleven corners: 29.1 to 42.9 pC against 27 pC (extracted). ``make crossed``: see the crossed-corner results for the commit that made them.
    * - F6
      - The clamp held STORE at 1.714 V with 15 uA at fs and 0 C.
      - minor
@@ -318,7 +318,7 @@ The signed-off IP was then run as a harvester chip runs it, on the extracted lea
      - What the IP can feed once EN is asserted was not stated, and at 2 uA STORE settles near 1.05 V at ff_hot.
      - minor
      - ``make surplus`` finds the largest constant load, switched on 0.2 ms after EN and fading out below 50 mV, that keeps EN asserted and STORE at or above 1.15 V at 15 ms.
-     - @@F7SURPLUS@@
+     - ``make surplus``, recorded in the load-after-enable results with the commit that made them.
    * - F8
      - The loop oscillated only from +/-12 mV at tt and ss_cold, where the model says +/-8 and +/-5 mV, because G's mean crept up while a small swing decayed.
      - minor

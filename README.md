@@ -15,57 +15,72 @@ Komkick is a battery-less kick-start IP in SKY130 for the thermoelectric harvest
 
 A positive input runs the loop on the PT's second mode near 114 kHz, and a negative one on its first mode near 61 kHz, close to each mode's anti-resonance, because the two modes couple to the secondary with opposite sign. The switch gate is AC-coupled and biased by two 5 V PMOS pseudo-resistors. One holds G above about -1.2 V so that the class C bias can never hold the switch off (`doc/notes/gate-bias-squegging.md`), and the other leaks from about +0.2 V and clamps G's positive peaks, so that G's mean can't drift up at small swing (`doc/notes/gate-bias-dead-band.md`). At +150 mV G's mean sits near -0.25 V and the switch is off for about half of the cycle. Once the swing stops, a DC restore of a few nanoamps, two lvt PMOS mirrors in anti-series whose bias is pumped from SEC, brings G back to 0 V within a millisecond, so the loop restarts after an input drop-out (note on the gate bias restore).
 
-The whole IP is drawn. Every leaf is a cell of `layout/komkick.tcl`, and `komkick_core` is their assembly, 712 by 176 um. The datasheet for an integrator, with the main curves, is `doc/datasheet.md`.
+The whole IP is drawn. Every leaf is a cell of `layout/komkick.tcl`, and `komkick_core` is their assembly, 773 by 176 um. The datasheet for an integrator, with the main curves, is `doc/datasheet.md`.
 
 ![komkick_core](doc/komkick_core.png)
 
 ## Results
 
-The extracted figures are from `signoff run signoff/komkick.toml`, in which every leaf is its drawn and extracted cell (kk_switch with resistance, the others with capacitance only) and the wiring between the leaves is estimated. The schematic figures are from `signoff sim signoff/komkick.toml BENCHES --corner C --schematic --samples 0`. Both runs carry the pads of the harvester chip on the board. The monitor rows of the extracted run include 30 mismatch samples at each corner, and the schematic's are nominal. The 200-sample figures are in `doc/results/monitor-mismatch.md` (extracted).
+The figures below are from the last clean `.ci/run` (a fresh clone at commit 3332534 with an empty HOME), whose `signoff run signoff/komkick.toml` simulates every leaf as its drawn and extracted cell (kk_switch with resistance, the others with capacitance only), with estimated loads only for the wiring between the leaves and the pads of the harvester chip on the board. The monitor rows include 30 mismatch samples at each corner, given as their least and greatest. The schematic was not run again for version 1.1, because the rows bind the extracted leaves.
 
-| Row | Limit | tt, schematic | tt, extracted | ss_cold (0 C), schematic | ss_cold, extracted | ff_hot (70 C), schematic | ff_hot, extracted |
-|---|---|---|---|---|---|---|---|
-| STORE past 0.5 V after +100 mV | at most 8 ms | 2.02 ms | 2.24 ms | 2.11 ms | 2.39 ms | 2.10 ms | 2.23 ms |
-| STORE past 0.5 V after -100 mV | at most 8 ms | 2.49 ms | 2.32 ms | 2.33 ms | 2.22 ms | 2.82 ms | 2.58 ms |
-| STORE within 8 ms of +150 mV | at least 1.2 V | 1.39 V | 1.39 V | 1.47 V | 1.46 V | 1.29 V | 1.28 V |
-| EN asserted after +150 mV | at most 8 ms | 3.02 ms | 2.94 ms | 3.10 ms | 3.05 ms | 3.35 ms | 3.19 ms |
-| STORE when EN is first asserted | at least 0.8 V | 0.99 V | 1.00 V | 1.04 V | 1.05 V | 0.99 V | 1.00 V |
-| 1.8 V device peak, +200 mV | at most 1.95 V | 1.42 V | 1.41 V | 2.19 V (see below) | 1.49 V | 1.32 V | 1.31 V |
-| 1.8 V device peak, -200 mV | at most 1.95 V | 1.40 V | 1.39 V | 1.83 V (see below) | 1.47 V | 1.30 V | 1.28 V |
-| 5 V and native device peak, +200 mV | at most 5.5 V | 4.16 V | 4.06 V | 4.26 V | 4.17 V | 3.95 V | 3.85 V |
-| 5 V and native device peak, -200 mV | at most 5.5 V | 4.98 V | 4.31 V | 4.96 V | 4.43 V | 4.82 V | 4.07 V |
-| STORE peak, +200 / -200 mV | at most 1.75 V | 1.42 / 1.40 V | 1.41 / 1.39 V | 1.50 / 1.48 V | 1.49 / 1.47 V | 1.32 / 1.30 V | 1.31 / 1.28 V |
-| Monitor rising trip | 0.8 to 1.0 V | 0.911 V | 0.907 to 0.935 V | 0.916 V | 0.915 to 0.942 V | 0.956 V | 0.948 to 0.994 V |
-| Monitor falling trip | at least 0.8 V | 0.860 V | 0.837 to 0.868 V | 0.854 V | 0.826 to 0.862 V | 0.917 V | 0.901 to 0.949 V |
-| Monitor and reference current at 1.0 V | at most 40 nA, at tt | 13.3 nA | 13.3 nA | | | | |
-| Reference current 10 ms after STORE rises | at least 1 nA | 2.84 nA | 2.84 nA | 2.04 nA | 2.04 nA | 6.34 nA | 6.34 nA |
-| Model time to 0.9 V at +150 mV against the transistors | at most 15 % | | 2.6 % | | 1.2 % | | 2.9 % |
-| Stretch: SEC swing ratio at +50 mV | at least 1 | 1.38 | 1.37 | | | | |
-| Stretch: SEC swing ratio behind 3.3 kohm at +200 mV | at least 1 | 0 | 0 | | | | |
+| Row | Limit | tt | ss_cold (0 C) | ff_hot (70 C) |
+|---|---|---|---|---|
+| STORE past 0.5 V after +100 mV | at most 8 ms | 2.20 ms | 2.36 ms | 2.22 ms |
+| STORE past 0.5 V after -100 mV | at most 8 ms | 2.31 ms | 2.20 ms | 2.59 ms |
+| STORE within 8 ms of +150 mV | at least 1.2 V | 1.385 V | 1.464 V | 1.279 V |
+| EN asserted after +150 mV | at most 8 ms | 2.65 ms | 2.72 ms | 2.98 ms |
+| STORE when EN is first asserted | at least 0.8 V | 0.939 V | 0.971 V | 0.947 V |
+| 1.8 V device peak, +200 / -200 mV | at most 1.95 V | 1.414 / 1.390 V | 1.491 / 1.471 V | 1.309 / 1.279 V |
+| 5 V and native device peak, +200 / -200 mV | at most 5.5 V | 4.06 / 4.29 V | 4.18 / 4.41 V | 3.84 / 4.04 V |
+| STORE peak, +200 / -200 mV | at most 1.75 V | 1.414 / 1.390 V | 1.491 / 1.471 V | 1.309 / 1.279 V |
+| Monitor rising trip | 0.8 to 1.0 V | 0.881 to 0.914 V | 0.890 to 0.938 V | 0.906 to 0.937 V |
+| Monitor falling trip | at least 0.8 V | 0.833 to 0.865 V | 0.836 to 0.873 V | 0.854 to 0.883 V |
+| Monitor and reference current at 1.0 V | at most 40 nA, at tt | 15.7 nA | | |
+| Reference current 10 ms after STORE rises | at least 1 nA | 2.72 nA | 1.96 nA | 4.18 nA |
+| Model time to 0.9 V at +150 mV against the transistors | at most 15 % | 2.7 % | 1.5 % | 3.2 % |
+| Stretch: SEC swing ratio at +50 mV | at least 1 | 1.39 | | |
+| Stretch: SEC swing ratio behind 3.3 kohm at +200 mV | at least 1 | 0 | | |
 
-The extracted columns of the charge and stress rows are from version 1.1's doubler (16 pump units) and clamp (4.0 um), run as `signoff sim signoff/komkick.toml BENCH --corner tt,ss_cold,ff_hot -j 2`. Their schematic columns, and the ramps, were last run on the 14-unit doubler and the 3.6 um clamp. At +100 mV, where SEC's swing is smallest, the larger pump passes 0.5 V 0.01 to 0.11 ms later than the old one did, and at -100 and +150 mV it is faster. The extracted monitor figures span the 30 mismatch samples of each corner. The schematic's are nominal, from `doc/results/monitor-corners.md` at tt and from the schematic run above at the other two corners. On the schematic at ss_cold, a node inside the reference's series stack jumps above STORE before the reference starts, which no physical path allows, and the extracted reference does not show it (`doc/notes/iref-stack-node.md`). The binding rows are judged on the extracted leaves.
+Rows of our own, held at every corner by the same run:
 
-Rows of our own, held at every corner:
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| EN on a 50 ms ramp to +150 / -150 mV | at most 58 ms | 22.4 / 21.4 ms | 22.8 / 21.7 ms | 23.1 / 22.6 ms |
+| Loop deaths on both ramps, at +/-100, +150 and +/-200 mV and after both restarts | 0 | 0 | 0 | 0 |
+| SEC at 1.5 V peak to peak after +150 mV, 1 ms at 0 V, then +100 mV | at most 1 ms | 0.040 ms | 0.062 ms | 0.039 ms |
+| The same with -150 and -100 mV | at most 1 ms | 0.026 ms | 0.026 ms | 0.033 ms |
+| EN's edge into 1 pF, 0.2 V to 90% of STORE, in the +150 mV start-up | at most 5 us | 1.38 us | 2.09 us | 0.95 us |
+| STORE when EN is first asserted | at most 1.0 V | 0.939 V | 0.971 V | 0.947 V |
+| Monitor hysteresis, 30 samples | at least 30 mV | 44 to 51 mV | 50 to 67 mV | 49 to 56 mV |
+| STORE when EN is released, STORE falling at 1 V/ms, 30 samples | at least 0.8 V | 0.728 to 0.782 V (not met) | 0.702 to 0.777 V (not met) | 0.772 to 0.811 V (not met) |
+| Monitor and reference current at 1.0 V | at most 40 nA | 15.7 nA | 10.8 nA | 27.1 nA |
+| Model's doubler charge a cycle, 3.5 V on SEC into 1.2 V | at least 27 pC | 35.1 pC | 36.0 pC | 33.5 pC |
 
-| Row | Limit | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted | ff_hot, schematic | ff_hot, extracted |
-|---|---|---|---|---|---|---|---|
-| EN on a 50 ms ramp to +150 mV | at most 58 ms | 21.8 ms | 22.6 ms | 22.1 ms | 22.9 ms | 22.8 ms | 23.7 ms |
-| EN on a 50 ms ramp to -150 mV | at most 58 ms | 21.2 ms | 21.7 ms | 21.3 ms | 21.8 ms | 22.8 ms | 23.3 ms |
-| Loop deaths on both ramps and at +/-100, +150 and +/-200 mV | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| SEC at 1.5 V peak to peak after +150 mV, 1 ms at 0 V, then +100 mV | at most 1 ms | 0.039 ms | 0.040 ms | 0.056 ms | 0.062 ms | 0.039 ms | 0.039 ms |
-| The same with -150 and -100 mV | at most 1 ms | 0.025 ms | 0.026 ms | 0.020 ms | 0.026 ms | 0.032 ms | 0.033 ms |
-| Loop deaths after either restart | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| Monitor and reference current at 1.0 V | at most 40 nA | 13.3 nA | 13.3 nA | 9.5 nA | 9.5 nA | 31.1 nA | 31.1 nA |
+At tt at 0 and 70 C (nominal) the monitor trips at 0.876 and 0.936 V rising and 0.832 and 0.885 V falling. The +150 mV run puts 7.6, 7.5 and 6.6 uW into the PT at tt, ss_cold and ff_hot, with the switch off for 51, 52 and 47% of the cycle and G at a mean of -0.25, -0.26 and -0.24 V.
 
-The restart rows come from `signoff sim signoff/komkick.toml restart_p100 restart_m100 --corner C`, with and without `--schematic`, after the gate bias restore. G is within 3 mV of 0 V at the second step at every corner. Before the restore, +100 mV did not restart at tt (schematic).
+The one row of our own that is not met is the release of EN while STORE collapses. EN is released 65 to 115 mV below the static falling trip at 1 V/ms, because DETECT takes about 100 us to fall through its wiring once the sense current drops. Three changes to the comparator each gained 6 to 15 mV and together cost the current budget and the ss_cold trip, so none was kept (note on releasing EN). EN is released above 0.8 V only while STORE falls at about 0.4 V/ms or slower (4 uA out of 10 nF) at tt and ss_cold, so a load switched by EN must stay within the surplus below, and a harvester chip that can collapse STORE faster must not rely on EN to drop its load in time.
 
-The temperature rows run the monitor at tt at 0 and 70 C, nominal. The rising trip is 0.891 and 0.949 V on the schematic and 0.899 and 0.955 V extracted, and the falling trip 0.835 and 0.904 V on the schematic and 0.823 and 0.896 V extracted. The falling trip at tt and 0 C is the one with the least room. Over 200 samples of the extracted monitor it reaches down to 0.795 V, and 3 of the 200 release EN below 0.8 V (`make mismatch`), so that case stands in the pending list. At the three locked corners all 200 samples hold, the least falling trip being 0.810 V at ss_cold.
+### Blocks at eleven corners
 
-The +150 mV run at tt puts 7.4 uW into the PT, with the switch off for 52% of the cycle and G at a mean of -0.26 V (charge_p150, extracted).
+The block configurations hold their rows at the three locked corners and at the eight crossings of `tools/crossed_corners.toml` (ss at 70 C, ff at 0 C, sf and fs at 0 and 70 C, and ss and ff with the passives the other way), nominal, on the extracted cells (`signoff run signoff/kk_*.toml` in the same CI run).
 
-### Monitor and reference, version 1.1
+| Block row | Limit | Least to greatest over the eleven corners |
+|---|---|---|
+| G's mean at 20 mV peak to peak on SEC | within 50 mV of 0 V | -0.01 to +0.09 mV |
+| G 1 ms after a full swing stops | within 50 mV of 0 V | -0.05 to +0.13 mV |
+| Doubler charge a cycle, 3.5 V on SEC into 1.2 V | at least 27 pC | 29.1 (ss_rc_low) to 42.9 pC |
+| STORE held by the clamp at 15 uA | at most 1.70 V | 1.473 to 1.697 V (fs_cold) |
+| Reference current | at least 1 nA, and within a factor of 2 of tt's 2.72 nA | 1.96 to 4.98 nA |
+| STORE at which the reference starts | at most 0.65 V | 0.37 to 0.58 V |
+| Monitor rising trip | 0.8 to 1.0 V | 0.859 (ff_cold) to 0.990 V (fs_hot) |
+| Monitor rising trip, centred budget | 0.875 to 0.975 V | the same, not met at ff_cold and fs_hot |
+| Monitor falling trip | at least 0.8 V | 0.814 (ff_cold) to 0.943 V |
+| Monitor static hysteresis | 40 to 50 mV | 40.1 to 77.4 mV, not met at seven corners |
+| EN's edge into 1 pF | at most 5 us | 0.83 to 1.74 us |
+| STORE when EN is released at 1 V/ms | at least 0.8 V | 0.721 to 0.877 V, not met at nine corners |
+| Monitor and reference current at 1.0 V | at most 40 nA | 10.8 to 34.1 nA |
 
-The reference and the monitor were redesigned so that their rows hold at the eleven corners, EN is a CMOS output from STORE and the trips are judged on a ramp of 5 mV/ms. The monitor rows and the EN rows of the tables above predate that and are kept as the record of their run. The figures below are from `signoff run signoff/kk_monitor.toml` (extracted reference and monitor, nominal, the three locked corners and the eight crossings of `make crossed`).
+The monitor's figures at each corner are below (`signoff run signoff/kk_monitor.toml`, extracted, nominal).
 
 | Corner | Rising trip | Falling trip | Hysteresis | STORE at release, 1 V/ms | EN edge into 1 pF | Current at 1.0 V |
 |---|---|---|---|---|---|---|
@@ -81,13 +96,13 @@ The reference and the monitor were redesigned so that their rows hold at the ele
 | ss_rc_low | 0.913 V | 0.857 V | 55.7 mV | 0.743 V | 1.74 us | 10.8 nA |
 | ff_rc_high | 0.922 V | 0.870 V | 51.7 mV | 0.794 V | 1.42 us | 27.1 nA |
 
-The rising trip stays within 0.8 to 1.0 V at every corner and the current within 40 nA, and EN rises in under 2 us. The trip spreads 130 mV against the 100 mV of the centred budget, the hysteresis leaves 40 to 50 mV at seven corners, and EN is released too late when STORE collapses at 1 V/ms. Those rows stand in the pending list, with the reasons in the notes on the monitor window over the eleven corners, on the comparator mirror between headroom and leakage and on releasing EN. In the +150 mV start-up at tt EN is asserted at 2.76 ms with STORE at 0.936 V and rises in 1.4 us (charge_p150, extracted).
+The trip is one standard-vt V_GS on a PTAT ladder, which moves about 40 mV over temperature and 66 mV over process, so it spreads 130 mV against the 100 mV of the centred budget. The hysteresis grows to 74 to 77 mV at sf, where the PMOS diode stacked on the sense device leaves the comparator no headroom. Those rows stand in the pending list, with the reasons in the notes on the monitor window over the eleven corners and on the comparator mirror between headroom and leakage.
 
-The smallest input that charges STORE past 0.3 V in 8 ms is +35 mV and -30 mV at every corner (`make minstart`, schematic, `doc/results/minstart.md`). Behind 3.3 kohm the stage sees only about 6 mV, so that stretch row is missed (`doc/notes/start-behind-3k3.md`).
+`make mismatch`, `make crossed` and `make surplus` were running on this version when this page was written, and their records in `doc/results/` are those of the commits that they name.
 
-The assembly's own configuration, `signoff/komkick_core.toml`, runs the +150 mV start-up on the whole extracted core, its wiring included. EN is asserted after 2.85, 2.94 and 3.12 ms at tt, ss_cold and ff_hot. The core is extracted with capacitance only there, so R_feed is its 42.2 ohm body without the contact heads. The same run on the core extracted with resistance, which takes about 80 min and runs outside CI (`make core-rc`, `doc/results/core-rc.md`), asserted EN after 3.04 ms at tt against 2.94 ms with capacitance only, on the 14-unit doubler before version 1.1. It has not been run on the present core.
+The assembly's own configuration, `signoff/komkick_core.toml`, runs the +150 mV start-up on the whole extracted core, its wiring included. EN is asserted after 2.57, 2.61 and 2.91 ms at tt, ss_cold and ff_hot in the same CI run. The core is extracted with capacitance only there, so R_feed is its 42.2 ohm body without the contact heads. The same run on the core extracted with resistance (`make core-rc`, about 80 min, outside CI) asserted EN after 3.04 ms at tt on the first build's core, and has not been run on the present one.
 
-What is not built yet, and every figure not met, is listed in `signoff/pending`, which CI prints at every run. The review of the plan and of the first build, and what each finding changed, are in `doc/design_review.rst`. Each design failure met so far has a note in `doc/notes/`.
+What is not built yet, and every figure not met, is listed in `signoff/pending`, which CI prints at every run. The review of the plan, of the first build and of the complete IP, and what each finding changed, are in `doc/design_review.rst`. Each design failure met so far has a note in `doc/notes/`.
 
 ## Model
 
@@ -137,17 +152,19 @@ SEC can't have an ordinary pad. Its diodes would go to VSS and STORE, the only r
 | kk_clamp | 3.8 x 6.0 | 23 |
 | kk_iref | 154.1 x 143.3 | 22,086 |
 | kk_monitor | 187.4 x 143.5 | 26,896 |
-| komkick_core | 711.5 x 175.5 | 124,868 |
+| komkick_core | 773.2 x 175.5 | 135,716 |
 
-Each leaf and the core have a configuration of kind analog in `signoff/` with zero DRC errors, an LVS match and at least one row of the block alone. The gate bias's configuration holds its two rows (G's mean at small swing and G 1 ms after a full swing stops, both within 50 mV of 0 V) at the eight crossed corners of `make crossed` beside the three locked ones. D2's vertical well PNP is not extracted by Magic, so it sits in `komkick`, one level above the drawn core, in every simulation. The matched sets of the reference and the monitor are drawn common-centroid with dummies from unit devices (`doc/notes/core-layout.md`).
+Each leaf and the core have a configuration of kind analog in `signoff/` with zero DRC errors, an LVS match and at least one row of the block alone. The configurations of the gate bias, the doubler, the clamp, the reference and the monitor hold their rows at the eight crossed corners of `make crossed` beside the three locked ones. D2's vertical well PNP is not extracted by Magic, so it sits in `komkick`, one level above the drawn core, in every simulation. The matched sets of the reference and the monitor are drawn common-centroid with dummies from unit devices (`doc/notes/core-layout.md`).
 
 D1's source on P goes 0.56 to 0.69 V below VSS every cycle, and its junction to the substrate carries 21 to 38% of its current at +150 mV, 0.45 to 0.82 uA on average and 4.6 to 6.8 uA at its peak over the three corners (d1_body, schematic). The monitor is upset (its rising trip moved by 20 mV, or EN lost or raised early) by far less. A sink of 75 to 143 pA on TRIP_N is enough, 0.12 to 0.32 nA on SENSE, 0.15 to 0.38 nA on DETECT and 0.69 to 3.1 nA on EN, while REF_OFF, now driven by an inverter, takes more than 1 uA (inject, on the extracted reference and monitor). Both come from `make substrate`, recorded in `doc/results/substrate.md`. The p+ ring and the n-well collector ring on VSS around D1 and around the switch, and the 390 um from D1 to the monitor, must therefore keep the share of D1's junction current that reaches any monitor node below about 1e-4. SPICE models no substrate, so no run here shows that share.
 
 ## Using it
 
-`make layout` draws every cell into `build/layout/`, and `make layout-png` redraws the plots in `doc/`. `make charge` runs the +150 mV start-up at tt and prints its figures. `make test` runs the unit tests with pytest, prints the pending list, draws the layout and then runs `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what it needs and calls `make test`. A whole `.ci/run` took 55 min in a fresh clone with an empty HOME on 8 cores that it shared with a release run of `signoff/komkick.toml` and a sweep, most of it in `signoff run signoff/komkick.toml` (44 min for its rows, with the model bench and the ramps on the extracted IP the longest). Alone on the machine the run before the model took 24 min.
+`make layout` draws every cell into `build/layout/`, and `make layout-png` redraws the plots in `doc/`. `make charge` runs the +150 mV start-up at tt and prints its figures. `make test` runs the unit tests with pytest, prints the pending list, draws the layout and then runs `signoff run` on each configuration in `signoff/`. CI (`.ci/run`) installs what it needs and calls `make test`.
 
-Longer runs are make targets that record their results in `doc/results/`, failures too: `make minstart` (smallest starting input, about an hour of CPU), `make mismatch` (200 monitor samples at each corner and at tt at 0 and 70 C, on the extracted monitor), `make substrate` (D1's junction current and the smallest sink that upsets the monitor), `make sweep` (the model beside the transistors from -200 to +200 mV at each corner, about three hours of CPU) and `make crossed` (the block benches, the +150 mV start-up and the +/-200 mV ratings at eight crossed corners of process, temperature and passives, and +/-100 mV at the three hot ones, about two and a half hours of CPU). `make datasheet` runs the start-up benches at every corner on the extracted leaves, 200 monitor samples at tt and the monitor's current against STORE, and draws the datasheet's curves into `doc/datasheet/` with the sweep's record. It needs `make layout` and `make sweep` first.
+The last clean `.ci/run` (commit 3332534, a fresh clone with an empty HOME, `/usr/bin/time -v bash .ci/run`) passed in 44 min of wall time and took 15,272 s of user and 136 s of system time, 257 CPU minutes, on 8 cores that it shared with `make mismatch` and `make crossed` for most of its run (a load of 17 to 26). That is over our budget of 150 CPU minutes, which a machine of two cores needs to finish within 120 minutes, and it stands in the pending list. The CPU time of a loaded machine is higher than that of an idle one, and no idle run was made. Timed one run each while the blocks were designed, on the same busy machine: the release bench with its 30 samples at the three corners took 21 CPU minutes (it carries a second copy of the monitor for the 10 V/ms figure), monitor_trip with its samples 11, the model bench about 6 a corner, komkick_core's configuration 11 and kk_monitor's 8.5. The ramps, six runs of 60 ms on the whole IP, were not timed alone. `make bench-times` runs every bench that a row reads once at tt on one core and records its CPU time in `doc/results/bench-times.md`. It was not run for this version.
+
+Longer runs are make targets that record their results in `doc/results/`, failures too: `make minstart` (smallest starting input, about an hour of CPU), `make mismatch` (200 monitor samples at each of the eleven corners and at tt at 0 and 70 C, on the extracted monitor, about five hours of CPU), `make surplus` (the largest load after EN at each locked corner and polarity, about two and a half hours of CPU), `make substrate` (D1's junction current and the smallest sink that upsets the monitor), `make sweep` (the model beside the transistors from -200 to +200 mV at each corner, about three hours of CPU) and `make crossed` (the block benches, the +150 mV start-up and the +/-200 mV ratings at eight crossed corners of process, temperature and passives, and +/-100 mV at the three hot ones, about two and a half hours of CPU). `make datasheet` runs the start-up benches at every corner on the extracted leaves, 200 monitor samples at tt and the monitor's current against STORE, and draws the datasheet's curves into `doc/datasheet/` with the sweep's record. It needs `make layout` and `make sweep` first.
 
 The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, the sign-off command `signoff`, and Python with numpy, pytest and matplotlib (`python3 -m pip install numpy pytest matplotlib`). signoff judges every row at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
