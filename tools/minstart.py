@@ -18,7 +18,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import readers  # noqa: E402
-from parallel import side_by_side  # noqa: E402
+from parallel import bisect, side_by_side  # noqa: E402
 from readers import ReadError  # noqa: E402
 
 CONFIG = "signoff/komkick.toml"
@@ -127,15 +127,7 @@ def search(run, corner, sign, largest=LARGEST, resolution=RESOLUTION, passes=cha
 
     if not starts(top):
         return None, runs
-    limit = top.bit_length() + 1
-    while top - bottom > 1:
-        if len(runs) > limit:
-            raise SearchError(f"{corner}: the search took more than {limit} runs")
-        middle = (top + bottom) // 2
-        if starts(middle):
-            top = middle
-        else:
-            bottom = middle
+    top = bisect(starts, bottom, top, runs, top.bit_length() + 1, SearchError, corner)
     return sign * top * resolution, runs
 
 

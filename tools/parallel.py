@@ -35,3 +35,21 @@ def side_by_side(search, run, cases, error, jobs=6, **options):
     if errors:
         raise (first or errors)[0]
     return results
+
+
+def bisect(passes, failing, passing, runs, limit, error, where):
+    """The grid index next to `failing` at which `passes` still holds.
+
+    `passes(failing)` is taken as False and `passes(passing)` as True, either way
+    round, and the bracket is halved until the two are neighbours. `runs` is the
+    caller's list of runs so far, which may hold no more than `limit`.
+    """
+    while abs(passing - failing) > 1:
+        if len(runs) > limit:
+            raise error(f"{where}: the search took more than {limit} runs")
+        middle = (passing + failing) // 2
+        if passes(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import readers  # noqa: E402
-from parallel import side_by_side  # noqa: E402
+from parallel import bisect, side_by_side  # noqa: E402
 from readers import ReadError, commit  # noqa: E402
 
 CONFIG = "tools/surplus.toml"
@@ -80,17 +80,9 @@ def search(run, corner, step, largest=LARGEST, resolution=RESOLUTION):
         return holds(figures, f"{where}, {index * resolution * 1e6:.2f} uA")
 
     # the top is run only once every point below it has held
-    bottom, top = 0, round(largest / resolution)
-    limit = top.bit_length() + 2
-    while top - bottom > 1:
-        if len(runs) > limit:
-            raise SurplusError(f"{where}: the search took more than {limit} runs")
-        middle = (top + bottom) // 2
-        if loaded_holds(middle):
-            bottom = middle
-        else:
-            top = middle
-    if bottom == round(largest / resolution) - 1 and loaded_holds(bottom + 1):
+    top = round(largest / resolution)
+    bottom = bisect(loaded_holds, top, 0, runs, top.bit_length() + 2, SurplusError, where)
+    if bottom == top - 1 and loaded_holds(top):
         return largest, runs
     return bottom * resolution, runs
 

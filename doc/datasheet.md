@@ -1,10 +1,10 @@
 # Komkick datasheet
 
-Komkick starts a thermoelectric harvester chip from nothing. It takes a thermoelectric generator (TEG) of tens of millivolts, of either polarity, charges an off-chip storage capacitor and asserts EN once the storage node (STORE) passes about 0.92 V. It needs no battery, no supply pin, no switching matrix and no magnetic part. The IP is drawn in SKY130 and measures 688 by 162 um.
+Komkick starts a thermoelectric harvester chip from nothing. It takes a thermoelectric generator (TEG) of tens of millivolts, of either polarity, charges an off-chip storage capacitor and asserts EN once the storage node (STORE) passes about 0.90 V. It needs no battery, no supply pin, no switching matrix and no magnetic part. The IP is drawn in SKY130 and measures 773 by 176 um. This is version 1.1, which restarts after an input drop-out, drives EN as a CMOS output and holds its block rows at eleven process, temperature and passive corners.
 
-A normally-on native NMOS and an off-chip Rosen piezoelectric transformer (PT) form an oscillator that runs at the PT's resonance. Because the switch conducts at zero gate bias, a step of either sign on VIN rings the PT and starts the loop. A positive input runs on the PT's second mode, near its parallel resonance of 114 kHz, and a negative input on its first mode, near 61 kHz. A Dickson doubler rectifies the PT secondary (SEC) into STORE, a two-device shunt clamp bounds STORE near 1.5 V, and a nanoamp reference and monitor, fed from STORE alone, assert EN at the rising trip and release it about 40 to 90 mV lower, depending on the corner.
+A normally-on native NMOS and an off-chip Rosen piezoelectric transformer (PT) form an oscillator that runs at the PT's resonance. Because the switch conducts at zero gate bias, a step of either sign on VIN rings the PT and starts the loop. A positive input runs on the PT's second mode, near its parallel resonance of 114 kHz, and a negative input on its first mode, near 61 kHz. A Dickson doubler rectifies the PT secondary (SEC) into STORE, a two-device shunt clamp bounds STORE near 1.5 V, and a nanoamp reference and monitor, fed from STORE alone, assert EN at the rising trip and release it about 40 to 80 mV lower, depending on the corner.
 
-For example, after a +150 mV step behind 10 ohm at 27 C, STORE passes 0.9 V after 2.6 ms, EN is asserted after 3.0 ms with STORE at 1.00 V, and STORE reaches 1.40 V at 8 ms (charge_p150, extracted, see Electrical characteristics).
+For example, after a +150 mV step behind 10 ohm at 27 C, EN is asserted after 2.65 ms with STORE at 0.94 V, STORE passes 0.9 V after 2.51 ms and reaches 1.39 V at 8 ms (charge_p150, extracted, see Electrical characteristics).
 
 ## Block diagram
 
@@ -21,11 +21,11 @@ For example, after a +150 mV step behind 10 ohm at 27 C, STORE passes 0.9 V afte
 | Block | Contents |
 |---|---|
 | kk_switch | Native NMOS switch M_sw (nfet_03v3_nvt, 300 um, L = 0.5 um) and the 48 ohm poly feed resistor R_feed from VIN to PRI |
-| kk_gatebias | 0.8 pF MIM coupling capacitor from SEC to G and two 5 V PMOS pseudo-resistors that bias G, one holding it above about -1.2 V and one clamping its positive peaks |
+| kk_gatebias | 0.8 pF MIM coupling capacitor from SEC to G, two 5 V PMOS pseudo-resistors that bias G, one holding it above about -1.2 V and one clamping its positive peaks, and a DC restore of a few nanoamps, pumped from SEC, that returns G to 0 V once the swing stops |
 | kk_doubler | 28.6 pF MIM pump capacitor, D1 from VSS to P and D2 from P to STORE, diode-connected 5 V NMOS, D2 in an isolated p-well |
 | kk_clamp | Two stacked diode-connected nfet_01v8 from STORE to VSS |
-| kk_iref | Self-cascode subthreshold current reference with start-up, about 2.8 nA a branch at 27 C |
-| kk_monitor | Hysteretic voltage monitor that drives EN from STORE |
+| kk_iref | Self-cascode subthreshold current reference with start-up, about 2.7 nA a branch at 27 C |
+| kk_monitor | Hysteretic voltage monitor with a Schmitt trigger and a CMOS EN driver from STORE |
 
 D2's well forms a vertical PNP to the substrate, which Magic does not extract. It is simulated one level above the drawn core, in `komkick`, and it is part of the IP.
 
@@ -61,12 +61,12 @@ Komkick was simulated only within the limits below, so they serve as its absolut
 
 | Parameter | Value | Note |
 |---|---|---|
-| Input (VIN) | +35 to +200 mV and -30 to -200 mV | The smallest input that starts, see Electrical characteristics |
+| Input (VIN) | +35 to +200 mV and -35 to -200 mV | The smallest input that starts at every corner, see Electrical characteristics |
 | Generator resistance | 10 ohm | See Source resistance below |
 | Input edge | 1 us | Every bench steps VIN with a 1 us edge |
 | C_STORE | 10 nF | Off-chip, from STORE to VSS |
 | STORE leakage | 20 Mohm | C_STORE's leakage and every other load on STORE before EN |
-| EN load | 1 pF | A CMOS gate, with no DC load |
+| EN load | 1 pF | A CMOS gate. EN is a CMOS output from STORE, and no DC load on it was simulated |
 | Temperature | 0 to 70 C | |
 
 ### Piezoelectric transformer
@@ -82,9 +82,11 @@ C_IN and C_OUT are shared by both modes. The output half of a Rosen bar is strai
 
 ### Storage capacitor and EN load
 
-C_STORE is 10 nF, and the runs put 20 Mohm across it, which stands for its leakage and for whatever else STORE feeds before EN. A lower resistance, or a load that is switched on before EN, takes charge that the doubler needs and was not simulated. The current that STORE can deliver once EN is asserted is not characterised either.
+C_STORE is 10 nF, and the runs put 20 Mohm across it, which stands for its leakage and for whatever else STORE feeds before EN. A lower resistance, or a load that is switched on before EN, takes charge that the doubler needs and was not simulated.
 
-EN is pulled up by one branch of the reference (a few nanoamps) and pulled down by about 1 nA at all times, so it can drive only a capacitive gate. Its rising edge is slow. EN takes 190 to 510 us to rise from 0.2 V to 90% of STORE, and a CMOS gate on EN draws crossover current for that long. A load that can't stand that should follow EN with a Schmitt trigger.
+Once EN is asserted, whatever the harvester chip draws from STORE comes out of the doubler's surplus. See Load after enable for the largest load that keeps STORE at or above 1.15 V.
+
+EN is a CMOS output from STORE. It rises in 1 to 2 us into 1 pF (see EN's edge), so a CMOS gate on EN carries crossover current only for that long.
 
 ### Source resistance
 
@@ -96,57 +98,50 @@ Behind 3.3 kohm only about 6 mV of a +200 mV open-circuit input reaches the stag
 
 ### Specification rows
 
-Every row of the specification is below, at each corner, on the schematic and on the extracted leaves. tt is typical process at 27 C, ss_cold is slow process at 0 C with high resistors and capacitors, and ff_hot is fast process at 70 C with low resistors and capacitors. The margin is the least over the three corners of the extracted figures, which are the ones that the specification binds.
+Every row of the specification is below, at each corner, on the extracted leaves. tt is typical process at 27 C, ss_cold is slow process at 0 C with high resistors and capacitors, and ff_hot is fast process at 70 C with low resistors and capacitors. The margin is the least over the three corners.
 
-Every figure of the table below was simulated for this datasheet by these runs, each at -j 2. The runs went from commit 2a885ec to f470aa7. Between the two no design or layout file changed, and of the benches only two things that these runs read. The measure of the printed-only off fraction in charge_p150 changed, which moved its other figures only in their fourth digit, and the table takes the later run. The charge benches then kept STORE and EN in their waveform file, which left every printed figure as it was. The model runs were made at bba8320, where its bench first appears.
+The figures are from `signoff run signoff/komkick.toml` in the last clean CI run, at commit 3332534. Every leaf is its drawn cell, extracted by Magic (kk_switch with resistance, the others with capacitance only), with the wiring between the leaves estimated. The monitor rows span 30 mismatch samples at each corner. The schematic was not run for version 1.1.
 
-| Column | Runs |
-|---|---|
-| Extracted, charge rows | `make datasheet`, which runs `signoff sim signoff/komkick.toml charge_p100 charge_m100 charge_p150 --corner tt,ss_cold,ff_hot` |
-| Extracted, other rows | `signoff sim signoff/komkick.toml stress_p200 stress_m200 monitor_trip monitor_iq ref_startup start_p50 start_rs3k3 --corner tt`, the same without the two stretch benches at `--corner ss_cold,ff_hot`, and `signoff sim signoff/komkick.toml model --corner tt,ss_cold,ff_hot` |
-| Schematic | The same benches with `--schematic --samples 0`, and the monitor's trips from `signoff sim signoff/kk_monitor.toml monitor_trip --corner tt,ss_cold,ff_hot --schematic`, because `--samples 0` leaves out the rows that carry mismatch |
+| Row | Limit | tt | ss_cold | ff_hot | Margin |
+|---|---|---|---|---|---|
+| STORE past 0.5 V after +100 mV | at most 8 ms | 2.20 ms | 2.36 ms | 2.22 ms | 5.64 ms |
+| STORE past 0.5 V after -100 mV | at most 8 ms | 2.31 ms | 2.20 ms | 2.59 ms | 5.41 ms |
+| STORE within 8 ms of +150 mV | at least 1.2 V | 1.385 V | 1.464 V | 1.279 V | 79 mV |
+| EN asserted after +150 mV | at most 8 ms | 2.65 ms | 2.72 ms | 2.98 ms | 5.02 ms |
+| STORE when EN is first asserted | at least 0.8 V | 0.939 V | 0.971 V | 0.947 V | 139 mV |
+| Monitor rising trip | 0.8 to 1.0 V | 0.881 to 0.914 V | 0.890 to 0.938 V | 0.906 to 0.937 V | 62 mV |
+| Monitor falling trip | at least 0.8 V | 0.833 to 0.865 V | 0.836 to 0.873 V | 0.854 to 0.883 V | 33 mV |
+| 1.8 V device peak, +200 mV | at most 1.95 V | 1.414 V | 1.491 V | 1.309 V | 459 mV |
+| 1.8 V device peak, -200 mV | at most 1.95 V | 1.390 V | 1.471 V | 1.279 V | 479 mV |
+| 5 V and native device peak, +200 mV | at most 5.5 V | 4.06 V | 4.18 V | 3.84 V | 1.32 V |
+| 5 V and native device peak, -200 mV | at most 5.5 V | 4.29 V | 4.41 V | 4.04 V | 1.09 V |
+| STORE peak, +200 mV | at most 1.75 V | 1.414 V | 1.491 V | 1.309 V | 259 mV |
+| STORE peak, -200 mV | at most 1.75 V | 1.390 V | 1.471 V | 1.279 V | 279 mV |
+| Monitor and reference current at 1.0 V | at most 40 nA, tt alone | 15.7 nA | (10.8 nA) | (27.1 nA) | 24.3 nA |
+| Reference branch 10 ms after STORE rises | at least 1 nA | 2.72 nA | 1.96 nA | 4.18 nA | 0.96 nA |
+| Model time to 0.9 V at +150 mV against the transistors' | at most 15 % | 2.7 % | 1.5 % | 3.2 % | 11.8 % |
+| Stretch: SEC swing held at +50 mV, tt | ratio at least 1 | 1.39 | | | 0.39 |
+| Stretch: start behind 3.3 kohm at +200 mV, tt | ratio at least 1 | 0 | | | missed |
 
-Extracted means that every leaf is its drawn cell, extracted by Magic (kk_switch with resistance, the others with capacitance only), with the wiring between the leaves estimated. The extracted monitor rows span 30 mismatch samples at each corner, and the schematic's are nominal.
+The current row binds at tt alone, and the figures in parentheses are those of the same bench at the other corners. The model row compares the Python model, fitted to block runs at the same corner and on the same netlists, with the transistors' +150 mV start-up (model bench).
 
-| Row | Limit | tt, schematic | tt, extracted | ss_cold, schematic | ss_cold, extracted | ff_hot, schematic | ff_hot, extracted | Margin |
-|---|---|---|---|---|---|---|---|---|
-| STORE past 0.5 V after +100 mV | at most 8 ms | 2.02 ms | 2.16 ms | 2.11 ms | 2.28 ms | 2.10 ms | 2.22 ms | 5.72 ms |
-| STORE past 0.5 V after -100 mV | at most 8 ms | 2.49 ms | 2.42 ms | 2.33 ms | 2.27 ms | 2.82 ms | 2.76 ms | 5.24 ms |
-| STORE within 8 ms of +150 mV | at least 1.2 V | 1.393 V | 1.395 V | 1.470 V | 1.473 V | 1.287 V | 1.288 V | 88 mV |
-| EN asserted after +150 mV | at most 8 ms | 3.02 ms | 3.02 ms | 3.10 ms | 3.09 ms | 3.35 ms | 3.39 ms | 4.61 ms |
-| EN asserted after +150 mV, tt alone | at most 8 ms | 3.02 ms | 3.02 ms | | | | | 4.98 ms |
-| STORE when EN is first asserted | at least 0.8 V | 0.988 V | 1.002 V | 1.040 V | 1.047 V | 0.986 V | 0.994 V | 194 mV |
-| Monitor rising trip | 0.8 to 1.0 V | 0.911 V | 0.907 to 0.935 V | 0.916 V | 0.915 to 0.942 V | 0.956 V | 0.948 to 0.994 V | 5.8 mV |
-| Monitor falling trip | at least 0.8 V | 0.860 V | 0.837 to 0.868 V | 0.854 V | 0.826 to 0.862 V | 0.917 V | 0.901 to 0.949 V | 26 mV |
-| 1.8 V device peak, +200 mV | at most 1.95 V | 1.421 V | 1.424 V | 2.193 V | 1.501 V | 1.317 V | 1.318 V | 449 mV |
-| 1.8 V device peak, -200 mV | at most 1.95 V | 1.404 V | 1.400 V | 1.835 V | 1.481 V | 1.296 V | 1.287 V | 469 mV |
-| 5 V and native device peak, +200 mV | at most 5.5 V | 4.16 V | 4.18 V | 4.26 V | 4.28 V | 3.95 V | 3.97 V | 1.22 V |
-| 5 V and native device peak, -200 mV | at most 5.5 V | 4.98 V | 4.43 V | 4.96 V | 4.56 V | 4.82 V | 4.18 V | 0.94 V |
-| STORE peak, +200 mV | at most 1.75 V | 1.421 V | 1.424 V | 1.498 V | 1.501 V | 1.317 V | 1.318 V | 249 mV |
-| STORE peak, -200 mV | at most 1.75 V | 1.404 V | 1.400 V | 1.483 V | 1.481 V | 1.296 V | 1.287 V | 269 mV |
-| Monitor and reference current at 1.0 V | at most 40 nA, tt alone | 13.3 nA | 13.3 nA | (9.5 nA) | (9.5 nA) | (31.1 nA) | (31.1 nA) | 26.7 nA |
-| Reference branch 10 ms after STORE rises | at least 1 nA | 2.84 nA | 2.84 nA | 2.04 nA | 2.04 nA | 6.34 nA | 6.34 nA | 1.04 nA |
-| Model time to 0.9 V at +150 mV against the transistors' | at most 15 % | 4.9 % | 3.9 % | 4.8 % | 3.5 % | 4.4 % | 3.4 % | 11.1 % |
-| Stretch: SEC swing held at +50 mV, tt | ratio at least 1 | 1.38 | 1.37 | | | | | 0.37 |
-| Stretch: start behind 3.3 kohm at +200 mV, tt | ratio at least 1 | 0 | 0 | | | | | missed |
+The leaves above are wired by estimated loads. The whole core, extracted with its own wiring (capacitance only), asserts EN after 2.57, 2.61 and 2.91 ms at tt, ss_cold and ff_hot (`signoff/komkick_core.toml`, the same CI run).
 
-The current row binds at tt alone, and the figures in parentheses are those of the same bench at the other corners. The model row compares the Python model, fitted to block runs at the same corner and on the same netlists as its column, with the transistors' +150 mV start-up (model bench). The reference's current and the monitor's static current come out the same on the schematic and extracted, because only capacitance is extracted there.
+### Restart after a drop-out
 
-The leaves above are wired by estimated loads. The whole core, extracted with resistance and capacitance so that its own wiring and R_feed's contact heads are included, asserts EN 3.04 ms after the +150 mV step at tt with STORE at 1.00 V (`make core-rc`, recorded in the whole-core results at commit 2609bf1, only tt run), against 3.02 ms with the leaves.
-
-The 2.19 V at ss_cold on the schematic is a node inside the reference's series triode stack that jumps above STORE before the reference starts. No physical path allows that, the extracted reference does not show it, and that run is the binding one (note on the reference stack node). The same node gives the 1.83 V at -200 mV.
+The input of a thermoelectric generator drops whenever its temperature difference does. After +150 mV, 1 ms at 0 V and then +100 mV, SEC is back at 1.5 V peak to peak 0.040, 0.062 and 0.039 ms after the second step at tt, ss_cold and ff_hot, and after -150 mV, 0 V and -100 mV in 0.026, 0.026 and 0.033 ms (restart_p100 and restart_m100, extracted, the same CI run). The gate bias's restore brings G back within 0.2 mV of 0 V 1 ms after a full swing stops, at all eleven corners of the gate bias's configuration.
 
 ### Start
 
-The smallest step that charges STORE past 0.3 V within 8 ms is +35 mV and -30 mV at every corner, found on a 5 mV grid (`make minstart`, schematic, recorded in the smallest start results). Below that the loop may still ring, but STORE does not charge in 8 ms.
+The smallest step that charges STORE past 0.3 V within 8 ms, found on a 5 mV grid (`make minstart`, schematic, recorded in the smallest start results with the gate bias restore):
 
 | Corner | Positive | Negative |
 |---|---|---|
 | tt | +35 mV | -30 mV |
 | ss_cold | +35 mV | -30 mV |
-| ff_hot | +35 mV | -30 mV |
+| ff_hot | +35 mV | -35 mV |
 
-The model asks a weaker question, the least input at which the linearised loop grows at all: +8 and -8 mV at tt, 5 mV or less of either sign at ss_cold, and +16 and -17 mV at ff_hot (model bench, extracted leaves). So the loop starts well below +35 mV, but it grows too slowly there to charge STORE in 8 ms.
+Below that the loop still oscillates, but STORE does not charge in 8 ms. The least step at which SEC's swing from 7.5 to 8 ms is at least its swing from 0.5 to 1 ms, found on a 2 mV grid by the same target, is +8 / -8 mV at tt, +12 / -10 mV at ss_cold and +14 / -16 mV at ff_hot (schematic). The model gives the least input at which the linearised loop grows at all as +8 / -8 mV at tt, 5 mV or less of either sign at ss_cold and +16 / -17 mV at ff_hot (model bench, extracted leaves, first build). At ss_cold the loop holds a swing near 0.8 to 1 V from +10 and -8 mV without growing, which is why the transistors' threshold sits above the model's there.
 
 ### Time to 0.9 V and to enable against input
 
@@ -165,67 +160,67 @@ The table gives the time for STORE to pass 0.9 V after a step, from the time swe
 
 ### Monitor
 
-The monitor asserts EN when STORE rises past the rising trip, and releases it when STORE falls below the falling trip. EN stays low while STORE is below 0.8 V on the way up, where its peak is at most 20 mV in every monitor run of this datasheet, the 200 samples at tt and 0 C included. The trips are untrimmed.
+The monitor asserts EN when STORE rises past the rising trip, and releases it when STORE falls below the falling trip. EN stays low while STORE is below 0.8 V on the way up. The trips are untrimmed, and they are read on a ramp of 5 mV/ms through 0.75 to 1.05 V, slow enough that EN's edge adds nothing.
 
-| Run | Rising mean | Rising sigma | Rising least | Rising greatest | Falling mean | Falling sigma | Falling least | Falling greatest |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.919 V | 7.3 mV | 0.902 V | 0.937 V | 0.851 V | 10.0 mV | 0.826 V | 0.877 V |
-| ss_cold | 0.927 V | 6.9 mV | 0.911 V | 0.943 V | 0.841 V | 11.9 mV | 0.810 V | 0.872 V |
-| ff_hot | 0.959 V | 9.9 mV | 0.935 V | 0.994 V | 0.913 V | 10.4 mV | 0.887 V | 0.949 V |
-| tt at 0 C | 0.900 V | 7.1 mV | 0.884 V | 0.918 V | 0.824 V | 11.1 mV | 0.795 V | 0.852 V |
-| tt at 70 C | 0.956 V | 7.2 mV | 0.939 V | 0.975 V | 0.897 V | 8.6 mV | 0.878 V | 0.922 V |
+| Corner | Rising trip | Falling trip | Hysteresis | Current at 1.0 V |
+|---|---|---|---|---|
+| tt | 0.898 V | 0.852 V | 46.6 mV | 15.7 nA |
+| ss_cold | 0.913 V | 0.857 V | 55.8 mV | 10.8 nA |
+| ff_hot | 0.922 V | 0.870 V | 51.6 mV | 27.1 nA |
+| ss at 70 C | 0.955 V | 0.904 V | 51.1 mV | 15.7 nA |
+| ff at 0 C | 0.859 V | 0.814 V | 44.6 mV | 16.5 nA |
+| sf at 0 C | 0.956 V | 0.882 V | 74.4 mV | 11.0 nA |
+| sf at 70 C | 0.956 V | 0.879 V | 77.4 mV | 17.0 nA |
+| fs at 0 C | 0.912 V | 0.872 V | 40.1 mV | 16.1 nA |
+| fs at 70 C | 0.990 V | 0.943 V | 46.8 mV | 34.1 nA |
+| ss, low passives, 0 C | 0.913 V | 0.857 V | 55.7 mV | 10.8 nA |
+| ff, high passives, 70 C | 0.922 V | 0.870 V | 51.7 mV | 27.1 nA |
 
-Each row is 200 mismatch samples of the drawn reference and monitor (extracted), from the monitor mismatch results that `make mismatch` recorded at commit bba8320. Two runs made for this datasheet give the same figures to the last digit, at tt from `make datasheet` (`signoff sim signoff/komkick.toml monitor_trip --corner tt --samples 200`) and at 0 C from the same command with `--at temp=0`. In every sample EN rose and fell, and every rising trip lies within 0.8 to 1.0 V. At tt and 0 C, 3 of the 200 samples release EN below the specification's 0.8 V, the lowest at 0.795 V (see What is not met). The hysteresis (rising less falling trip) is 59 to 79 mV over the 200 samples at tt, and nominally 51, 62 and 39 mV at tt, ss_cold and ff_hot on the schematic.
+These are nominal figures of the drawn reference and monitor (`signoff run signoff/kk_monitor.toml`, extracted, the last clean CI run). Over 30 mismatch samples the rising trip spans 0.881 to 0.938 V and the falling trip 0.833 to 0.883 V at the three corners of the specification (see Specification rows). At tt at 0 and 70 C the nominal trips are 0.876 and 0.936 V rising and 0.832 and 0.885 V falling. The 200-sample runs at every corner are in the monitor mismatch results, made by `make mismatch` at the commit that they name.
 
-The drawn monitor trips 7 to 8 mV higher when rising and 9 to 10 mV lower when falling than its schematic, both nominally (0.918 and 0.851 V at tt, extracted, against 0.911 and 0.860 V) and in the means of 200 samples at tt. The falling trip at low temperature therefore has the least room.
+#### Release while STORE falls
+
+EN is released late when STORE falls fast, because the comparator's DETECT node takes about 100 us to fall once the sense current drops. With STORE falling at 1 V/ms (10 uA out of 10 nF), EN is released at 0.757, 0.743 and 0.794 V at tt, ss_cold and ff_hot (nominal), 0.721 V at ff and 0 C, and down to 0.702 V over 30 samples at ss_cold, which is below the 0.8 V that EN's low state needs. EN is released above 0.8 V while STORE falls at about 0.4 V/ms or slower at tt and ss_cold (4 uA out of 10 nF), and not at ff and 0 C even then. At 10 V/ms (100 uA) EN is released at 0.46 to 0.64 V or not at all on the schematic, and on the extracted leaves at tt and ff_hot not before STORE reaches 0.3 V. A load that EN switches on must therefore stay within the surplus below, so that STORE does not collapse under it (note on releasing EN).
 
 ### Current from STORE
 
-The reference and the monitor draw their current from STORE. The clamp, the doubler's diodes and the pads also leak from STORE, and they are not in these figures.
-
-| STORE | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| 0.3 V | 0.13 nA | 0.04 nA | 3.1 nA |
-| 0.5 V | 4.1 nA | 1.9 nA | 13.2 nA |
-| 0.8 V | 8.9 nA | 6.2 nA | 22.0 nA |
-| 1.0 V | 13.3 nA | 9.5 nA | 31.1 nA |
-| 1.2 V | 14.9 nA | 11.0 nA | 34.4 nA |
-| 1.5 V | 18.1 nA | 13.3 nA | 38.2 nA |
-| 1.75 V | 20.3 nA | 15.8 nA | 40.8 nA |
-
-The figures are from the iq_store runs of `make datasheet` (extracted), with STORE held at each level for 6 ms, so they are static currents. At 1.0 V they agree with monitor_iq, which ramps STORE once and waits 9 ms, to within 0.01 nA. Above 0.5 V the current is the same on the way up and down to within 0.12 nA, so EN's state changes it little. The specification's 40 nA holds at 1.0 V and 27 C. At ff_hot the current passes 40 nA near 1.75 V, which no row bounds.
+The reference and the monitor draw their current from STORE, 15.7 nA at 1.0 V at tt and 10.8 to 34.1 nA over the eleven corners (see Monitor). The clamp, the doubler's diodes and the pads also leak from STORE, and they are not in these figures. The curve of this current against STORE under Typical curves was drawn for the first build and was not run again for version 1.1.
 
 ### EN's edge
 
-| Corner | 0.2 V to 90% of STORE, schematic | Extracted |
-|---|---|---|
-| tt | 382 us | 374 us |
-| ss_cold | 546 us | 513 us |
-| ff_hot | 181 us | 190 us |
+| Corner | 0.2 V to 90% of STORE, +150 mV start-up |
+|---|---|
+| tt | 1.38 us |
+| ss_cold | 2.09 us |
+| ff_hot | 0.95 us |
 
-These are en_rise_us of charge_p150, from the runs of the table above.
+These are en_rise_us of charge_p150 in the last clean CI run (extracted). The monitor's own edge bench gives 0.83 to 1.74 us into 1 pF over the eleven corners.
 
 ### Drive at +150 mV
 
-Over the last millisecond of the +150 mV run, the stage puts 7.4, 7.5 and 6.5 uW into the PT at tt, ss_cold and ff_hot, and G's mean sits at -0.26, -0.27 and -0.25 V (pt_power_uw and gate_mean_v of charge_p150, extracted). No run gives a power efficiency from VIN to STORE.
+Over the last millisecond of the +150 mV run, the stage puts 7.6, 7.5 and 6.6 uW into the PT at tt, ss_cold and ff_hot, and G's mean sits at -0.25, -0.26 and -0.24 V (pt_power_uw and gate_mean_v of charge_p150, extracted, the last clean CI run). No run gives a power efficiency from VIN to STORE.
+
+### Load after enable
+
+@@SURPLUS@@
 
 ### Area
 
 | Cell | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
 | kk_switch | 40.0 | 70.8 | 2,832 |
-| kk_gatebias | 48.2 | 20.4 | 983 |
-| kk_doubler | 266.2 | 88.3 | 23,490 |
+| kk_gatebias | 78.0 | 38.1 | 2,970 |
+| kk_doubler | 266.2 | 88.2 | 23,490 |
 | kk_clamp | 3.8 | 6.0 | 23 |
-| kk_iref | 137.9 | 123.4 | 17,020 |
-| kk_monitor | 147.2 | 130.0 | 19,138 |
-| komkick_core (the whole IP) | 688.2 | 162.0 | 111,478 |
+| kk_iref | 154.1 | 143.3 | 22,086 |
+| kk_monitor | 187.4 | 143.5 | 26,896 |
+| komkick_core (the whole IP) | 773.2 | 175.5 | 135,716 |
 
 These are the bounding boxes of the cells that `make layout` draws into `build/layout`, read from the GDS with KLayout's Python module. The pads and the routes out to them are the harvester chip's and are not included.
 
 ## Typical curves
 
-The curves are drawn by `tools/datasheet.py` from the runs of `make datasheet`, which must find every run and every waveform file or it fails.
+The curves are drawn by `tools/datasheet.py` from the runs of `make datasheet`, which must find every run and every waveform file or it fails. They were drawn for the first build and `make datasheet` was not run again for version 1.1, so they show the first build's monitor, whose EN rose over hundreds of microseconds, its 14-unit doubler and its gate bias without the restore. The tables above hold version 1.1's figures.
 
 ### Start-up and charge
 
@@ -265,10 +260,11 @@ These items stand open in the pending list of the sign-off. Every one of them is
 
 | Item | What is not met | Reason |
 |---|---|---|
-| Start behind 3.3 kohm (stretch) | The loop does not charge STORE from +200 mV behind 3.3 kohm in 8 ms (0 at tt, extracted and on the schematic) | The stage loads VIN with about 95 ohm, so only about 6 mV reaches it. SEC grows to 0.85 V peak to peak by 8 ms, short of the doubler's two drops. See Source resistance |
-| Monitor's falling trip when cold | At tt and 0 C, 3 of 200 mismatch samples of the drawn monitor release EN below 0.8 V (least 0.795 V, see Monitor). At the three corners of the specification every sample holds, the least falling trip being 0.810 V at ss_cold | The falling trip is lowest when cold (0.823 V nominal at tt and 0 C), the drawn monitor releases about 10 mV lower than its schematic, and the falling trip's mismatch sigma there is 11 mV. The rising trip has no room to move up, so the mend must narrow the spread (note on the monitor falling trip when cold) |
-| Substrate current from D1 | No simulation shows what share of D1's junction current reaches the monitor's nodes | SPICE models no substrate. D1's source swings 0.56 to 0.69 V below VSS every cycle, and its junction carries 0.45 to 0.82 uA on average at +150 mV, while 75 to 143 pA drawn from one monitor node moves the rising trip by 20 mV (`make substrate`). The layout rings D1 and the switch with a p+ ring and an n-well collector ring on VSS and places them 390 um from the monitor, which must keep that share below about 1e-4 |
-| Monitor at the skewed corners | At fs and 70 C the rising trip is 1.059 V, above 1.0 V, and the current at 1.0 V is 43.1 nA. At sf and 0 C the falling trip is 0.787 V, and 4 of 30 samples at ff and 0 C fall below 0.8 V | The skewed corners shift the lvt PMOS threshold by about 0.15 V, against 0.09 V at ss and ff. At fs and 70 C the reference's mirror is no longer saturated and its off kick devices leak, so the branch current triples (note on the monitor at the skewed corners) |
-| Enable at -100 mV at fs and 70 C | STORE reaches 1.045 V within 8 ms of a -100 mV step, below that corner's rising trip of 1.059 V, so EN is not asserted (charge_m100, extracted leaves) | The doubler holds its row at every corner, and STORE passes 0.5 V after 3.09 ms. The rising trip at fs and 70 C is the monitor's item above |
+| Release of EN while STORE falls | With STORE falling at 1 V/ms, EN is released at 0.70 to 0.81 V over 30 samples at the three corners, and at 0.721 to 0.877 V nominally over the eleven, against 0.8 V | The comparator's DETECT node takes about 100 us to fall through its wiring once the sense current drops. See Release while STORE falls |
+| Centred rising trip | 0.859 V at ff and 0 C and 0.990 V at fs and 70 C, against a budget of 0.875 to 0.975 V that leaves room for 3 sigma of mismatch. Every corner is still within the specification's 0.8 to 1.0 V | One standard-vt V_GS on a PTAT ladder moves about 40 mV over temperature and 66 mV over process (note on the monitor window over the eleven corners) |
+| Static hysteresis | 40.1 to 77.4 mV against 40 to 50 mV, highest at sf | The PMOS diode stacked on the sense device leaves the comparator no headroom at sf (note on the comparator mirror between headroom and leakage) |
+| Start behind 3.3 kohm (stretch) | The loop does not charge STORE from +200 mV behind 3.3 kohm in 8 ms (0 at tt, extracted) | The stage loads VIN with about 95 ohm, so only about 6 mV reaches it. See Source resistance |
+| Substrate current from D1 | No simulation shows what share of D1's junction current reaches the monitor's nodes | SPICE models no substrate. The layout rings D1 and the switch with a p+ ring and an n-well collector ring on VSS, which must keep that share below about 1e-4 (`make substrate`) |
+| CI time | The last clean CI run took 257 CPU minutes against our budget of 150 | See the README |
 
-The crossed corners (ss at 70 C, ff at 0 C, sf and fs at 0 and 70 C, and ss and ff with the passives the other way) are outside the three that the specification names. They were run once, nominal, by `make crossed`, and are recorded in the crossed-corners results.
+The crossed corners (ss at 70 C, ff at 0 C, sf and fs at 0 and 70 C, and ss and ff with the passives the other way) are outside the three that the specification names. The block rows hold there in CI, and `make crossed` runs the top-level benches there once, recorded in the crossed-corner results.
