@@ -202,7 +202,7 @@ Over the last millisecond of the +150 mV run, the stage puts 7.6, 7.5 and 6.6 uW
 
 ### Load after enable
 
-@@SURPLUS@@
+`make surplus` finds the largest constant load, switched on 0.2 ms after EN, that keeps EN asserted and STORE at or above 1.15 V at 15 ms, at each locked corner after a +150 and a -100 mV step. Its results, in the load-after-enable results, name the commit that made them.
 
 ### Area
 
