@@ -59,6 +59,15 @@ def test_bench_figures_pick_their_corner():
     assert readers.bench_figures(LINES, "charge_p150", "tt")["gate_mean_v"] == -0.25608
 
 
+def test_bench_figures_after_settings():
+    line = ("surplus tt iload=0.0 tload=0.0 vstep=0.15: t_enable=0.0026486, "
+            "store_end_v=1.3845, margin_least_v=-0.46897\n")
+    assert readers.bench_figures(line, "surplus", "tt") == {
+        "t_enable": 0.0026486, "store_end_v": 1.3845, "margin_least_v": -0.46897}
+    with pytest.raises(ReadError):
+        readers.bench_figures(line, "surplus", "ss_cold")
+
+
 def test_bench_figures_failed_figure():
     assert readers.bench_figures(LINES, "model", "tt") == {"t09_error_pct": 3.9,
                                                            "t09_model_ms": None}

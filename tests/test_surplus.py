@@ -17,8 +17,8 @@ def stub(capacity, floor_at_zero=1.4, enabled=ENABLE, calls=None):
     return run
 
 
-@pytest.mark.parametrize("capacity, expected", [(1.0e-6, 1.0e-6), (2.3e-6, 2.0e-6),
-                                                (3.9e-6, 3.5e-6)])
+@pytest.mark.parametrize("capacity, expected", [(0.7e-6, 0.5e-6), (1.0e-6, 1.0e-6),
+                                                (1.7e-6, 1.5e-6)])
 def test_largest_load_where_en_falls(capacity, expected):
     # STORE stays above 1.15 V up to 8.5 uA, so EN decides
     load, _ = surplus.search(stub(capacity, floor_at_zero=2.0), "tt", 0.15)
@@ -26,7 +26,7 @@ def test_largest_load_where_en_falls(capacity, expected):
 
 
 def test_largest_load_where_store_sinks():
-    # EN holds to 3 uA, STORE ends at 1.15 V at 0.5 uA
+    # EN holds past the top, STORE ends at 1.15 V at 0.5 uA
     load, _ = surplus.search(stub(3e-6, floor_at_zero=1.2), "tt", 0.15)
     assert load == pytest.approx(0.5e-6)
 
@@ -50,8 +50,8 @@ def test_low_store_without_load_gives_none():
 
 def test_holding_at_the_top_is_reported_as_a_bound():
     load, runs = surplus.search(stub(9e-6, floor_at_zero=2.0), "tt", 0.15)
-    assert load == surplus.LARGEST and len(runs) == 5
-    assert surplus.load_text(load) == "4.0 uA or more"
+    assert load == surplus.LARGEST and len(runs) == 4
+    assert surplus.load_text(load) == "2.0 uA or more"
 
 
 def test_missing_figure_fails():

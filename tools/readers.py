@@ -42,9 +42,9 @@ def figure(text, name, where="output", required=True):
 
 def bench_figures(output, bench, corner):
     """The `name=value` figures of the line that `signoff sim` prints for one bench and
-    corner, with None for a figure printed as failed."""
+    corner, after any `--at` settings, with None for a figure printed as failed."""
     line = next((line for line in output.splitlines()
-                 if re.match(rf"{re.escape(bench)} {re.escape(corner)}( \S+)?: \w+=", line)),
+                 if re.match(rf"{re.escape(bench)} {re.escape(corner)}( [^ :]+)*: \w+=", line)),
                 None)
     if line is None:
         raise ReadError(f"no figures of {bench} at {corner}")

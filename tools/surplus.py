@@ -18,7 +18,7 @@ STEPS = (0.15, -0.10)
 STORE_FLOOR = 1.15
 DELAY = 0.2e-3
 RESOLUTION = 0.5e-6
-LARGEST = 4e-6
+LARGEST = 2e-6
 
 
 class SurplusError(Exception):

@@ -164,7 +164,7 @@ D1's source on P goes 0.56 to 0.69 V below VSS every cycle, and its junction to 
 
 The last clean `.ci/run` (commit 3332534, a fresh clone with an empty HOME, `/usr/bin/time -v bash .ci/run`) passed in 44 min of wall time and took 15,272 s of user and 136 s of system time, 257 CPU minutes, on 8 cores that it shared with `make mismatch` and `make crossed` for most of its run (a load of 17 to 26). That is over our budget of 150 CPU minutes, which a machine of two cores needs to finish within 120 minutes, and it stands in the pending list. The CPU time of a loaded machine is higher than that of an idle one, and no idle run was made. Timed one run each while the blocks were designed, on the same busy machine: the release bench with its 30 samples at the three corners took 21 CPU minutes (it carries a second copy of the monitor for the 10 V/ms figure), monitor_trip with its samples 11, the model bench about 6 a corner, komkick_core's configuration 11 and kk_monitor's 8.5. The ramps, six runs of 60 ms on the whole IP, were not timed alone. `make bench-times` runs every bench that a row reads once at tt on one core and records its CPU time in `doc/results/bench-times.md`. It was not run for this version.
 
-Longer runs are make targets that record their results in `doc/results/`, failures too: `make minstart` (smallest starting input, about an hour of CPU), `make mismatch` (200 monitor samples at each of the eleven corners and at tt at 0 and 70 C, on the extracted monitor, about five hours of CPU), `make surplus` (the largest load after EN at each locked corner and polarity, about two and a half hours of CPU), `make substrate` (D1's junction current and the smallest sink that upsets the monitor), `make sweep` (the model beside the transistors from -200 to +200 mV at each corner, about three hours of CPU) and `make crossed` (the block benches, the +150 mV start-up and the +/-200 mV ratings at eight crossed corners of process, temperature and passives, and +/-100 mV at the three hot ones, about two and a half hours of CPU). `make datasheet` runs the start-up benches at every corner on the extracted leaves, 200 monitor samples at tt and the monitor's current against STORE, and draws the datasheet's curves into `doc/datasheet/` with the sweep's record. It needs `make layout` and `make sweep` first.
+Longer runs are make targets that record their results in `doc/results/`, failures too: `make minstart` (smallest starting input, about an hour of CPU), `make mismatch` (200 monitor samples at each of the eleven corners and at tt at 0 and 70 C, on the extracted monitor, about five hours of CPU), `make surplus` (the largest load after EN at each locked corner and polarity, on a 0.5 uA grid up to 2 uA, about one and a half hours of CPU), `make substrate` (D1's junction current and the smallest sink that upsets the monitor), `make sweep` (the model beside the transistors from -200 to +200 mV at each corner, about three hours of CPU) and `make crossed` (the block benches, the +150 mV start-up and the +/-200 mV ratings at eight crossed corners of process, temperature and passives, and +/-100 mV at the three hot ones, about two and a half hours of CPU). `make datasheet` runs the start-up benches at every corner on the extracted leaves, 200 monitor samples at tt and the monitor's current against STORE, and draws the datasheet's curves into `doc/datasheet/` with the sweep's record. It needs `make layout` and `make sweep` first.
 
 The project needs ngspice, Magic, netgen and KLayout, the SKY130 PDK under `$PDK_ROOT`, the sign-off command `signoff`, and Python with numpy, pytest and matplotlib (`python3 -m pip install numpy pytest matplotlib`). signoff judges every row at every corner, and its last line is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
