@@ -4,7 +4,7 @@ Each row is 200 mismatch samples of the monitor_trip testbench on the drawn refe
 
 Command: `python3 tools/mismatch.py --samples 200 --no-run`
 
-Commit: bbc47c0 with uncommitted changes in design, benches or signoff
+Commit: 2f50ac0
 
 | Run | Rising mean (V) | Rising sigma (mV) | Rising least (V) | Rising greatest (V) | Falling mean (V) | Falling sigma (mV) | Falling least (V) | Falling greatest (V) | EN never rises | Outside the limits |
 |---|---|---|---|---|---|---|---|---|---|---|
