@@ -303,12 +303,12 @@ The signed-off IP was then run as a harvester chip runs it, on the extracted lea
      - Rising trip 1.059 V and 43.1 nA at fs and 70 C, falling trip 0.787 V at sf and 0 C, and mismatch samples below 0.8 V at ff and 0 C and tt and 0 C.
      - serious
      - lvt PMOS mirror units of 2/16 um that stay saturated at fs_hot, a start-up kick by a standard-vt NMOS on pbias, and a hold-off that needs both READY and the top of the ladder. Note on the monitor window over the eleven corners.
-     - The monitor's and the reference's configurations carry the eleven corners. Rising trip 0.859 to 0.990 V, within 0.8 to 1.0 V at every corner but outside the centred budget of 0.875 to 0.975 V (pending), current at most 34.1 nA, reference branch 1.96 to 4.98 nA against 2.72 nA at tt, start at most 0.58 V (extracted, nominal). ``make mismatch``, 200 samples at each of the eleven corners and at tt at 0 and 70 C: see the monitor mismatch results for the commit that made them.
+     - The monitor's and the reference's configurations carry the eleven corners. Rising trip 0.859 to 0.990 V, within 0.8 to 1.0 V at every corner but outside the centred budget of 0.875 to 0.975 V (pending), current at most 34.1 nA, reference branch 1.96 to 4.98 nA against 2.72 nA at tt, start at most 0.58 V (extracted, nominal). ``make mismatch``, 200 samples at each of the eleven corners and at tt at 0 and 70 C: every sample holds at the locked corners and at tt at 0 and 70 C (least falling trip 0.801 V), while 12 samples at ff and 0 C fall below 0.8 V and 31 at fs and 70 C and sf and 0 C rise above 1.0 V (pending, with the attempts in the note on the monitor window over the eleven corners).
    * - F5
      - EN 5.73 ms after +150 mV at fs and 70 C and none within 8 ms of -100 mV, with the doubler at 21.7 pC a cycle, because the drawn D2 had half the schematic's STORE diffusion.
      - serious
      - D2 drawn with STORE on both outer diffusions (5.8 um2) and 16 pump units (28.6 pF). Note on the doubler at the skewed corners.
-     - doubler_charge in the doubler's configuration at all eleven corners: 29.1 to 42.9 pC against 27 pC (extracted). ``make crossed``: see the crossed-corner results for the commit that made them.
+     - doubler_charge in the doubler's configuration at all eleven corners: 29.1 to 42.9 pC against 27 pC (extracted). ``make crossed``, stopped before its rating runs: EN after 3.98 ms at +150 mV and at 7.50 ms after -100 mV at fs and 70 C (extracted).
    * - F6
      - The clamp held STORE at 1.714 V with 15 uA at fs and 0 C.
      - minor

@@ -176,7 +176,25 @@ The monitor asserts EN when STORE rises past the rising trip, and releases it wh
 | ss, low passives, 0 C | 0.913 V | 0.857 V | 55.7 mV | 10.8 nA |
 | ff, high passives, 70 C | 0.922 V | 0.870 V | 51.7 mV | 27.1 nA |
 
-These are nominal figures of the drawn reference and monitor (`signoff run signoff/kk_monitor.toml`, extracted, the last clean CI run). Over 30 mismatch samples the rising trip spans 0.881 to 0.938 V and the falling trip 0.833 to 0.883 V at the three corners of the specification (see Specification rows). At tt at 0 and 70 C the nominal trips are 0.876 and 0.936 V rising and 0.832 and 0.885 V falling. The 200-sample runs at every corner are in the monitor mismatch results, made by `make mismatch` at the commit that they name.
+These are nominal figures of the drawn reference and monitor (`signoff run signoff/kk_monitor.toml`, extracted, the last clean CI run). Over 30 mismatch samples the rising trip spans 0.881 to 0.938 V and the falling trip 0.833 to 0.883 V at the three corners of the specification (see Specification rows). At tt at 0 and 70 C the nominal trips are 0.876 and 0.936 V rising and 0.832 and 0.885 V falling. Over 200 mismatch samples (`make mismatch`, extracted, recorded in the monitor mismatch results):
+
+| Run | Rising trip, least to greatest | Rising sigma | Falling trip, least to greatest | Samples outside the limits |
+|---|---|---|---|---|
+| tt | 0.866 to 0.931 V | 10.0 mV | 0.823 to 0.882 V | 0 |
+| ss_cold | 0.871 to 0.958 V | 13.0 mV | 0.824 to 0.892 V | 0 |
+| ff_hot | 0.894 to 0.950 V | 9.0 mV | 0.845 to 0.897 V | 0 |
+| tt at 0 C | 0.842 to 0.912 V | 10.6 mV | 0.801 to 0.864 V | 0 |
+| tt at 70 C | 0.905 to 0.965 V | 9.5 mV | 0.858 to 0.914 V | 0 |
+| ss at 70 C | 0.923 to 0.988 V | 10.1 mV | 0.877 to 0.935 V | 0 |
+| ff at 0 C | 0.827 to 0.892 V | 10.0 mV | 0.785 to 0.845 V | 12 |
+| sf at 0 C | 0.906 to 1.007 V | 14.9 mV | 0.843 to 0.918 V | 1 |
+| sf at 70 C | 0.914 to 0.998 V | 12.6 mV | 0.848 to 0.909 V | 0 |
+| fs at 0 C | 0.881 to 0.944 V | 9.7 mV | 0.844 to 0.903 V | 0 |
+| fs at 70 C | 0.965 to 1.014 V | 8.1 mV | 0.921 to 0.967 V | 30 |
+| ss, low passives, 0 C | 0.871 to 0.958 V | 13.0 mV | 0.824 to 0.892 V | 0 |
+| ff, high passives, 70 C | 0.894 to 0.950 V | 9.0 mV | 0.845 to 0.897 V | 0 |
+
+In every sample EN rose and fell. The specification's corners all hold. At the crossings the monitor leaves its window in 43 of the 2,600 samples (see What is not met).
 
 #### Release while STORE falls
 
@@ -265,6 +283,7 @@ These items stand open in the pending list of the sign-off. Every one of them is
 | Static hysteresis | 40.1 to 77.4 mV against 40 to 50 mV, highest at sf | The PMOS diode stacked on the sense device leaves the comparator no headroom at sf (note on the comparator mirror between headroom and leakage) |
 | Start behind 3.3 kohm (stretch) | The loop does not charge STORE from +200 mV behind 3.3 kohm in 8 ms (0 at tt, extracted) | The stage loads VIN with about 95 ohm, so only about 6 mV reaches it. See Source resistance |
 | Substrate current from D1 | No simulation shows what share of D1's junction current reaches the monitor's nodes | SPICE models no substrate. The layout rings D1 and the switch with a p+ ring and an n-well collector ring on VSS, which must keep that share below about 1e-4 (`make substrate`) |
+| Monitor at the crossed corners | Over 200 mismatch samples, 12 at ff and 0 C release EN below 0.8 V (least 0.785 V), and 30 at fs and 70 C and 1 at sf and 0 C trip above 1.0 V (greatest 1.014 V) | The rising trip spreads 130 mV nominally over the eleven corners and its sigma is 8 to 15 mV, against a window of 200 mV (note on the monitor window over the eleven corners) |
 | CI time | The last clean CI run took 257 CPU minutes against our budget of 150 | See the README |
 
 The crossed corners (ss at 70 C, ff at 0 C, sf and fs at 0 and 70 C, and ss and ff with the passives the other way) are outside the three that the specification names. The block rows hold there in CI, and `make crossed` runs the top-level benches there once, recorded in the crossed-corner results.
