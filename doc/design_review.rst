@@ -318,7 +318,7 @@ The signed-off IP was then run as a harvester chip runs it, on the extracted lea
      - What the IP can feed once EN is asserted was not stated, and at 2 uA STORE settles near 1.05 V at ff_hot.
      - minor
      - ``make surplus`` finds the largest constant load, switched on 0.2 ms after EN and fading out below 50 mV, that keeps EN asserted and STORE at or above 1.15 V at 15 ms.
-     - ``make surplus``, recorded in the load-after-enable results with the commit that made them.
+     - ``make surplus`` (extracted, 0.5 uA grid up to 2 uA): 2.0 uA or more, 2.0 uA or more and 1.5 uA after +150 mV, and 1.0, 1.0 and 0.5 uA after -100 mV at tt, ss_cold and ff_hot. The datasheet states them.
    * - F8
      - The loop oscillated only from +/-12 mV at tt and ss_cold, where the model says +/-8 and +/-5 mV, because G's mean crept up while a small swing decayed.
      - minor

@@ -100,6 +100,8 @@ The trip is one standard-vt V_GS on a PTAT ladder, which moves about 40 mV over 
 
 `make mismatch` ran 200 samples of the extracted monitor at each of the eleven corners and at tt at 0 and 70 C (`doc/results/monitor-mismatch.md`). The samples were simulated between commits 3332534 and bbc47c0, between which no design, bench or layout file changed. The case at tt was run by `tools/mismatch.py` itself and the other twelve by the same `signoff sim tools/mismatch.toml monitor_trip --samples 200` command started side by side, and the record was written from their runs with `--no-run`. Every sample holds at the three locked corners and at tt at 0 and 70 C, where the least falling trip is 0.801 V and the greatest rising trip 0.965 V. At the crossings 12 samples at ff and 0 C release EN below 0.8 V (least 0.785 V), and 30 at fs and 70 C and 1 at sf and 0 C trip above 1.0 V (greatest 1.014 and 1.007 V), which stand in the pending list. The rising trip's sigma is 8.1 to 14.9 mV over the thirteen runs, against the 7 mV of the budget.
 
+`make surplus` found the largest constant load that EN may switch on, 0.2 ms after it is asserted, with EN held and STORE at or above 1.15 V at 15 ms (`doc/results/surplus.md`, extracted, on a 0.5 uA grid up to 2 uA): 2.0 uA or more after +150 mV at tt and ss_cold and 1.5 uA at ff_hot, and 1.0, 1.0 and 0.5 uA after -100 mV. The sensor node's LDO must stay within 0.5 uA where the input can be as low as -100 mV.
+
 `make crossed` was started at commit 44787f2 and stopped before its 16 device-rating runs, to leave the machine to the other records, so it wrote no record, and `doc/results/crossed-corners.md` is still the first build's. The lines that it printed for the monitor, reference, clamp and gate bias agree with the block configurations above. The +150 mV start-up, run at six of the eight crossings before the stop (not at ss_rc_low and ff_rc_high), asserts EN after 2.36 to 3.98 ms (3.98 ms at fs and 70 C, where the first build took 5.73 ms), with STORE at 1.26 V or more at 8 ms (1.260 V at sf and 70 C). STORE is at 1.008 and 1.015 V when EN is asserted at fs and 70 C and at sf and 0 C, above the 1.0 V that our row holds at the locked corners. After -100 mV at fs and 70 C, STORE passes 0.5 V after 3.09 ms and EN is asserted at 7.50 ms with STORE at 1.000 V, read from the run's waveform file, where the first build asserted none within 8 ms.
 
 The assembly's own configuration, `signoff/komkick_core.toml`, runs the +150 mV start-up on the whole extracted core, its wiring included. EN is asserted after 2.57, 2.61 and 2.91 ms at tt, ss_cold and ff_hot in the same CI run. The core is extracted with capacitance only there, so R_feed is its 42.2 ohm body without the contact heads. The same run on the core extracted with resistance (`make core-rc`, about 80 min, outside CI) asserted EN after 3.04 ms at tt on the first build's core, and has not been run on the present one.

@@ -220,7 +220,15 @@ Over the last millisecond of the +150 mV run, the stage puts 7.6, 7.5 and 6.6 uW
 
 ### Load after enable
 
-`make surplus` finds the largest constant load, switched on 0.2 ms after EN, that keeps EN asserted and STORE at or above 1.15 V at 15 ms, at each locked corner after a +150 and a -100 mV step. Its results, in the load-after-enable results, name the commit that made them.
+The largest constant load that EN may switch on, 0.2 ms after it is asserted, while EN stays asserted and STORE ends at or above 1.15 V at 15 ms:
+
+| Corner | After +150 mV | After -100 mV |
+|---|---|---|
+| tt | 2.0 uA or more | 1.0 uA |
+| ss_cold | 2.0 uA or more | 1.0 uA |
+| ff_hot | 1.5 uA | 0.5 uA |
+
+These come from `make surplus` (extracted leaves, a 0.5 uA grid up to 2 uA, recorded in the load-after-enable results). With 2 uA after +150 mV STORE ends at 1.208, 1.295 and 1.063 V at tt, ss_cold and ff_hot, and after -100 mV 1.5 uA at tt takes STORE down to 0.915 V. So a load of 0.5 uA is safe at every locked corner and polarity, and a load that is larger only at +150 mV needs the input that high. The LDO of the sensor node, with its own load, must stay within these figures.
 
 ### Area
 
