@@ -156,7 +156,7 @@ Below that the loop still oscillates, but STORE does not charge in 8 ms. The lea
 | +150 mV | 2.52 / 2.62 ms | 2.44 / 2.53 ms | 2.87 / 2.96 ms |
 | +200 mV | 1.87 / 2.02 ms | 1.75 / 1.92 ms | 2.18 / 2.33 ms |
 
-The table gives the time for STORE to pass 0.9 V after a step, from the time sweep results (`make sweep`, from runs at commit bba8320). The model is fitted to block runs at each input and corner, and the transistor figures are charge_p150 at that input, both on the extracted leaves. At +/-50 mV the transistors do not reach 0.9 V in 8 ms. The model holds within 9 % of the transistors from -200 to -100 mV and at +150 and +200 mV, but it is 9 to 32 % slow at +100 mV and 35 to 71 % slow at +75 mV, so below +150 mV it is a pessimistic guide only. The row that binds the model, model_agreement, is at +150 mV. Enable follows 0.4 to 0.7 ms after STORE passes 0.9 V in the transistors, because EN rises slowly (see EN's edge), while the model gives the time at which STORE reaches the rising trip and leaves out EN's edge.
+The table gives the time for STORE to pass 0.9 V after a step, from the time sweep results (`make sweep`, from runs of the first build at commit bba8320, not run again for version 1.1). The model is fitted to block runs at each input and corner, and the transistor figures are charge_p150 at that input, both on the extracted leaves. At +/-50 mV the transistors do not reach 0.9 V in 8 ms. The model holds within 9 % of the transistors from -200 to -100 mV and at +150 and +200 mV, but it is 9 to 32 % slow at +100 mV and 35 to 71 % slow at +75 mV, so below +150 mV it is a pessimistic guide only. The row that binds the model, model_agreement, is at +150 mV. In the first build enable followed 0.4 to 0.7 ms after STORE passed 0.9 V, because EN rose slowly. Version 1.1's EN rises in about 2 us, so enable now follows the rising trip itself (see EN's edge).
 
 ### Monitor
 
