@@ -217,6 +217,13 @@ def test_reference_start_after_kick(tmp_path):
     assert found["v_start_v"] == pytest.approx(0.2 * (3 + 3 * 1.5 / 3.5), rel=1e-3)
 
 
+def test_en_edge_bump_after_the_edge_fails(tmp_path):
+    # The last rise through 0.2 V, at 3.97 ms, comes after the only 90 % crossing.
+    found = measure("meas_edge_late_bump.sp", tmp_path, EDGE)
+    assert found["en_t20"] == pytest.approx(3.967e-3, rel=1e-3)
+    assert found["en_rise_us"] > 5
+
+
 def test_en_edge_after_leakage_bump(tmp_path):
     # The bump through 0.2 V at 0.47 ms is not the edge, which starts at 1.2 ms.
     found = measure("meas_edge_bump.sp", tmp_path, EDGE)
