@@ -46,3 +46,14 @@ def test_side_by_side_raises_the_first_error():
         return a
     with pytest.raises(Stop, match="case 3 failed"):
         side_by_side(lambda run, a: run(a), run, [(1,), (3,), (5,)], Stop, jobs=1)
+
+
+def test_signoff_output_and_its_failures(tmp_path):
+    from parallel import signoff_output
+    import sys
+    ok = [sys.executable, "-c", "print('charge_p150 tt: x=1')"]
+    assert signoff_output(ok, Stop, "tt").strip() == "charge_p150 tt: x=1"
+    with pytest.raises(Stop, match="tt: signoff exited with 3"):
+        signoff_output([sys.executable, "-c", "raise SystemExit(3)"], Stop, "tt")
+    with pytest.raises(Stop, match="not found"):
+        signoff_output([str(tmp_path / "nosignoff")], Stop, "tt")

@@ -12,13 +12,12 @@ everything with an error.
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import readers  # noqa: E402
-from parallel import bisect, side_by_side  # noqa: E402
+from parallel import bisect, side_by_side, signoff_output  # noqa: E402
 from readers import ReadError  # noqa: E402
 
 CONFIG = "signoff/komkick.toml"
@@ -60,14 +59,7 @@ def signoff_runner(signoff, out, read=None, schematic=False):
                    f"vstep={step:.4f}", "--out", str(folder), "-j", "1"]
         if schematic:
             command.append("--schematic")
-        try:
-            result = subprocess.run(command, capture_output=True, text=True)
-        except FileNotFoundError:
-            raise SearchError(f"{signoff} not found")
-        output = result.stdout + result.stderr
-        if result.returncode != 0:
-            raise SearchError(f"{corner} at {volts_text(step)} V: signoff exited with "
-                              f"{result.returncode}\n{output}")
+        output = signoff_output(command, SearchError, f"{corner} at {volts_text(step)} V")
         return read(output, corner, step)
     return run
 

@@ -1,5 +1,6 @@
 """Searches that run side by side and stop together."""
 
+import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
 
@@ -53,3 +54,15 @@ def bisect(passes, failing, passing, runs, limit, error, where):
         else:
             failing = middle
     return passing
+
+
+def signoff_output(command, error, where):
+    """What a `signoff sim` command prints, or `error` if it can't run or exits non-zero."""
+    try:
+        result = subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise error(f"{command[0]} not found")
+    output = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise error(f"{where}: signoff exited with {result.returncode}\n{output}")
+    return output

@@ -2,13 +2,12 @@
 """The largest load on STORE, switched on after EN, that keeps STORE at or above 1.15 V with EN held."""
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import readers  # noqa: E402
-from parallel import bisect, side_by_side  # noqa: E402
+from parallel import bisect, side_by_side, signoff_output  # noqa: E402
 from readers import ReadError, commit  # noqa: E402
 
 CONFIG = "tools/surplus.toml"
@@ -32,13 +31,7 @@ def signoff_runner(signoff, out):
         command = [signoff, "sim", CONFIG, BENCH, "--corner", corner,
                    "--at", f"vstep={step:.4f}", "--at", f"iload={load:.4g}",
                    "--at", f"tload={on:.6g}", "--out", str(Path(out) / name), "-j", "1"]
-        try:
-            result = subprocess.run(command, capture_output=True, text=True)
-        except FileNotFoundError:
-            raise SurplusError(f"{signoff} not found")
-        output = result.stdout + result.stderr
-        if result.returncode != 0:
-            raise SurplusError(f"{name}: signoff exited with {result.returncode}\n{output}")
+        output = signoff_output(command, SurplusError, name)
         try:
             return readers.bench_figures(output, BENCH, corner)
         except ReadError as error:
